@@ -1,0 +1,65 @@
+KIT ?= ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON ?= python3
+VENV := build/venv
+
+PRIMITIVES := $(basename $(notdir $(wildcard layout/primitives/*.tcl)))
+BLOCKS := $(basename $(notdir $(wildcard layout/blocks/*.tcl)))
+CELLS := $(PRIMITIVES) $(BLOCKS)
+GDS := $(CELLS:%=build/gds/%.gds)
+LAYOUT_LIB := layout/lib/firn.tcl layout/build.tcl $(wildcard layout/primitives/*.tcl)
+
+# Magic prints this one on stderr whenever a generator cell is made in batch.
+MAGIC_NOTICE := Box tool must be present
+
+.PHONY: all gds test klvs check clean kit
+.DELETE_ON_ERROR:
+
+all: gds
+
+kit:
+	@test -f $(MAGICRC) || { echo "kit $(KIT) has no Magic setup at $(MAGICRC)" >&2; exit 1; }
+
+gds: kit $(GDS)
+
+# LAYOUT
+# One run folder per cell, so make -j is safe.
+build/gds/%.gds: layout/primitives/%.tcl $(LAYOUT_LIB) | kit
+	@rm -rf build/run/magic/$* && mkdir -p build/run/magic/$* build/gds
+	@cd build/run/magic/$* && FIRN_CELL=$* FIRN_GDS=$(CURDIR)/build/run/magic/$*/$*.gds \
+	    $(MAGIC) $(CURDIR)/layout/build.tcl </dev/null >magic.out 2>magic.err \
+	    || { cat magic.err >&2; echo "magic failed on $*" >&2; exit 1; }
+	@if grep -v -x -F '$(MAGIC_NOTICE)' build/run/magic/$*/magic.err >&2; then \
+	    echo "magic reported errors on $*" >&2; exit 1; fi
+	@test -s build/run/magic/$*/$*.gds || { echo "magic wrote no GDS for $*" >&2; exit 1; }
+	@mv build/run/magic/$*/$*.gds $@
+	@echo "built $@"
+
+# TESTS
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
+
+test: $(VENV)/installed
+	$(VENV)/bin/python -m pytest -q tests
+
+# KIT LVS
+# The kit's own KLayout LVS deck on each primitive, one run folder per cell.
+KLVS_CELLS := inverter reset_switch guard_ring
+
+klvs: $(KLVS_CELLS:%=build/klvs/%.ok)
+
+build/klvs/%.ok: build/gds/%.gds schematic/%.spice layout/klvs.tcl
+	@rm -rf build/klvs/$* $@ && mkdir -p build/klvs
+	@PDK_ROOT=$(PDK_ROOT) tclsh layout/klvs.tcl $* build/gds/$*.gds schematic/$*.spice build/klvs/$*
+	@touch $@
+
+check: all test klvs
+	signoff run signoff/firn.toml
+
+clean:
+	rm -rf build

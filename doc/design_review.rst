@@ -1,0 +1,214 @@
+Design review
+=============
+
+The FIRN plan (FIRN architecture) went through a design review before any
+design work started. The reviewers had no part in writing the plan and were
+given only the statement of work, the locked limits and the plan. Three of
+them each looked for one kind of failure: ordinary operation, limits and mode
+changes, and the budgets. A fourth read the same material with no kind of
+failure assigned.
+
+Each fault had to be shown with a concrete case worked through the plan. The
+cases were worked with arithmetic, together with a few ngspice operating-point
+runs on the kit's models. Those operating-point runs were made by the
+reviewers, and they are the only simulations behind this table. Faults found
+by more than one reviewer were merged into one row. The plan now carries every fix, and none of the requirements was relaxed to make
+a fault go away. The full arithmetic of each case is in Design review of the
+FIRN plan.
+
+Findings
+--------
+
+The last column names the test or run that will cover each fault. None of
+these benches, tests or studies exists yet. Each is held open by the ``plan:``
+rows given in that column, which stand in the open-items list that CI prints.
+Every bench also waits for the block it holds (``plan:block:fe_core`` or
+``plan:block:firn_afe``).
+
+Capacitances follow equation (5) of Highly-Sensitive Integrating Optical
+Receiver With Large PIN Photodiode, with ``C_eq = C1^2 / (2 C1 + C2)`` and
+the divider shunt ``C_sh = C1 (C1 + C2) / (2 C1 + C2)``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 32 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - Small-signal benches have no operating point with the reset open. With
+       rst low, only leakage sets the level of ``in``. An operating-point run
+       at tt (inverter Wn 2 um, Wp 6 um, L 0.25 um, switch 1/0.13 um) gave
+       ``in`` at 0.612 V and ``tia`` at 0.095 V. The inverter sits at its
+       rail, A1 is about 0, and the cm and loop benches read C_M and T of
+       about 0, so the degeneration_widened fault could not make loop_gain
+       fail.
+     - high
+     - The cm, loop and noise benches are command benches. In a copy of the
+       extracted netlist, each switch that is open during integration (gate
+       on rst, restore or clamp) is replaced by a large noiseless inductor
+       across its channel. The reset-time bias then holds at DC while the
+       switch is open at the analysis frequencies.
+     - A test that each figure moves by less than 1 % when the inductance is
+       raised ten times, and the degeneration_widened fault.
+       ``plan:test:switch_substitution``, ``plan:test:inductor_sensitivity``,
+       ``plan:bench:cm``, ``plan:bench:loop``, ``plan:bench:noise``,
+       ``plan:fault:degeneration_widened``
+   * - R2
+     - The cm bench measured equation (5) plus the divider shunt. At code 0,
+       ``nc`` is at AC ground and the divider loads ``in`` with
+       ``C1 (1 + k) / (2 + k)``, which is 9.2 fF for C1 = 10 fF and
+       C2 = 100 fF. Code 0 minus code k then gives equation (5) plus 9.2 fF.
+       With the planned A1 of 1.1 the bench would read 22 to 28 fF at code 1
+       against the 20 fF row, at every corner.
+     - high
+     - C_M is defined as equation (5). The cm bench subtracts the shunt
+       computed from the extracted C1 and C2, the hand sizing computes the
+       same quantity, and the lowest code is sized on that definition.
+     - cm bench compared with equation (5) from measured A0 and A1, as a
+       hand check.
+       ``plan:bench:cm``, ``plan:sizing:hand_sizing``
+   * - R3
+     - No window between c_m_high and loop_gain at the top code.
+       ``T = C_eq |A0| A1 / C_total``, and C_eq moves by 10 % with the MIM
+       corner, which the locked limits tie to slow and fast. C_sh also
+       belongs in C_total. With A1 = 6.5 at code 15, T is 0.92 at tt, 1.01
+       at slow and 0.82 at fast. Even with A1 fixed over corners the window
+       is 2 %, and it is gone at the crossings.
+     - high
+     - The top code is sized on the schematic for C_M of at least 105 fF at
+       the weakest locked corner and T of at most 0.75 at the strongest, with
+       the MIM corner and C_sh counted. C_total is raised to about 200 fF,
+       mostly by the Miller term. A1 is a ratio of like resistors, so T
+       follows C_eq / C_int rather than A0.
+     - loop and cm benches at every locked corner, the window in the hand
+       sizing report, and the crossings study.
+       ``plan:bench:loop``, ``plan:bench:cm``, ``plan:sizing:hand_sizing``,
+       ``plan:study:crossings``
+   * - R4
+     - A nominal one overdrives ``nc`` and the post-amplifier. The swing at
+       ``nc`` is ``q T / (C_eq (1 - T))`` per electron, 0.4 to 0.8 mV at the
+       planned values, so a 1,200-electron one needs 0.5 to 0.9 V against
+       0.4 V of room. A gain-5 npn pair is linear to about 20 mV. The
+       mid-level threshold falls to 40 to 70 electrons and 15 to 35 % of
+       zeros read as ones. The 1,000-electron probes of cint, noise and cds
+       clip and give wrong figures.
+     - high
+     - C1 = 20 fF and C2 = 100 fF (C_eq = 2.9 fF) bring the A1 needed for
+       100 fF down to about 1.7 and the swing at ``nc`` to about 0.16 V per
+       nominal one. The post-amplifier is an emitter-degenerated npn pair
+       with a gain near 1, linear within 5 % for the pedestal plus 1,500
+       electrons with twice that as margin. Probes carry 200 electrons, and
+       the hand sizing keeps a swing table for every node.
+     - A test that halving each probe charge moves its figure by less than
+       2 %, and bit_errors at every corner and under mismatch.
+       ``plan:test:probe_charge``, ``plan:bench:cint``, ``plan:bench:noise``, ``plan:bench:cds``,
+       ``plan:bench:prbs``, ``plan:sizing:hand_sizing``
+   * - R5
+     - The post-amplifier restore opened with the TIA reset. The npn pair
+       then saw the reset kT/C (about 100 electrons rms), the pedestal
+       multiplied by A1 and any light arriving ahead of the first sample,
+       and each of these could steer it before that sample.
+     - high
+     - A separate restore phase holds the post-amplifier inputs until one
+       tick before the CDS clamp falls. Everything that happens before that
+       edge is stored on the coupling capacitors.
+     - cds bench, cds_rejection row, with charge placed before the clamp
+       edge.
+       ``plan:bench:cds``
+   * - R6
+     - The continuous DC loop follows a bit. It crosses over at
+       ``f_u A1 / (1 - T)``, not at f_u. At the planned 2.5 MHz bound, charge
+       placed before the first sample is pulled back by 18 % or more within
+       the 13 ns window. CDS rejection drops to about 14 dB against 30 dB,
+       recovery at code 15 fails after an overload bit, and a run of seven
+       ones shifts ``nc`` by about 0.1 V.
+     - high
+     - The DC loop senses ``nc`` only during rst and holds its output on a
+       capacitor during integration. Data does not enter the loop, and its
+       own injection lands before the first sample. After resetn the
+       controller holds rst for 16 bits while the loop settles.
+     - cds and recovery benches, and the prbs bench with runs of seven ones.
+       ``plan:bench:cds``, ``plan:bench:recovery``, ``plan:bench:prbs``
+   * - R7
+     - npn collector-emitter voltage at the fast corner. With the bases
+       restored to 1.0 V, a V_BE of 0.87 V at ff and -40 C puts the emitters
+       at 0.13 V. A one steers the pair fully and the off collector rises to
+       vpa = 1.65 V, which gives V_CE = 1.52 V against the 1.4 V row. The
+       comparator preamplifier has the same fault.
+     - high
+     - Both npn stages take their base bias from vpa - 0.4 V (the
+       post-amplifier restore level, and vth_p and vth_n for the
+       preamplifier). The off-side V_CE is then 0.4 V + V_BE, about 1.3 V at
+       every corner. The restore switches are PMOS with their well on the
+       reference node.
+     - prbs bench, npn_vce row at every corner.
+       ``plan:bench:prbs``
+   * - R8
+     - sg13_lv terminal voltage at the latch and at the supply maximum. The
+       preamplifier's off collector sits at vpa, so a latch gate on it sees
+       1.65 V to vss. Apart from that, the plan's 1.32 V limit equalled vdd
+       at the fast corner, and an inverter switching there overshoots to
+       1.3226 V with 1 ns edges and 1.348 V with 100 ps edges. 1.32 V is the
+       supply maximum and not the device rating.
+     - high
+     - The latch is driven through npn emitter followers, so no sg13_lv gate
+       sees vpa. The row holds the kit's sg13_lv rating, the 1.5 V maximum
+       drain-source voltage in the kit's LV MOS model card, on every terminal
+       pair (the model's own safe-operating limits are 1.6 V). No sg13_lv
+       device may span vpa to vss.
+     - prbs bench, lv_terminal_voltage row at every corner.
+       ``plan:bench:prbs``
+   * - R9
+     - Reset settling was set at the wrong node. A residual delta on ``in``
+       when reset opens reaches ``tia`` as about 47 delta at the top code, so
+       the 2 mV row needs delta of 40 uV or less. A 1/0.13 um transmission
+       gate has 109 kOhm at ss, -40 C, 1.08 V (1.2 ns time constant, 3.4 time
+       constants in 4 ns) and leaves 0.3 to 1.7 mV on ``in``.
+     - medium
+     - The requirement is an ``in`` residual of 40 uV or less when reset
+       opens, at the worst code. The reset transmission gate and its
+       half-size dummies are sized at ss, -40 C, 1.08 V. The injection of the
+       larger switch is budgeted at the fast corner against the pedestal
+       row.
+     - recovery bench at every locked corner, and at ss, -40 C, 1.08 V in
+       the crossings study.
+       ``plan:bench:recovery``, ``plan:study:crossings``
+   * - R10
+     - CI time is tight. 14 PRBS runs of about 3 core-minutes each (1.3 ms
+       per Newton iteration for 200 PSP devices) plus DRC, LVS and extraction
+       come to 70 to 85 core-minutes. That is 35 to 45 minutes on 2 cores
+       against the plan's 45-minute budget.
+     - medium
+     - The CI burst is a fixed count of 8 preamble and 40 data bits, and the
+       full 127-bit run is kept outside CI. The first change that adds the
+       prbs bench measures the CI time on 2 cores and reports it in its
+       closing note.
+     - CI time on 2 cores, reported with the first prbs bench.
+       ``plan:study:ci_time``, ``plan:bench:prbs``
+   * - R11
+     - The transient benches carry no reset kT/C. The .tran noise is sized
+       from a .noise run with the reset open, so it leaves out the reset
+       kT/C (about 96 electrons rms frozen on ``in`` at every reset). The
+       bench could then report no bit errors for a chain that the real
+       per-bit offset would saturate.
+     - medium
+     - At each reset opening the prbs bench adds a charge on ``in`` drawn by
+       trrandom with rms ``sqrt(kT C_in)``. It repeats for a fixed seed.
+     - prbs bench, bit_errors and bit_errors_mismatch rows.
+       ``plan:bench:prbs_reset_ktc``, ``plan:bench:prbs``
+
+Smaller corrections
+-------------------
+
+The same review corrected two figures of the first inverter sweep. The gain
+spread of 22 to 31 belongs to the crossings, and the locked corners give 25.0
+to 26.6. The inverter current spreads by 6.5 times over the locked corners,
+not by 5. Both now stand in FIRN architecture, section Design targets from the
+paper, recomputed.
+
+A later change to the architecture gets the same kind of review, and its
+findings are added to this table.

@@ -1,0 +1,28 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGICRC = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+
+
+def draw(cell, params, workdir):
+    """Runs the layout driver on one cell in its own folder."""
+    gds = Path(workdir) / f"{cell}.gds"
+    env = dict(os.environ, FIRN_CELL=cell, FIRN_GDS=str(gds), FIRN_PARAMS=params)
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, str(ROOT / "layout/build.tcl")],
+        cwd=workdir, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    return result, gds
+
+
+@pytest.fixture
+def project_copy(tmp_path):
+    """A copy of the sources, without build output, for tests that add files."""
+    copy = tmp_path / "firn"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache"))
+    return copy

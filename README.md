@@ -1,0 +1,57 @@
+# FIRN
+
+FIRN is an integrate-and-dump front end for visible-light on-off keying, built on IHP SG13G2. A PIN photodiode drives an sg13_lv inverter TIA whose only feedback capacitance is its own gate-drain overlap, and a transmission gate with half-size dummies resets it once per bit. A variable-gain stage and a C1-C2-C1 capacitive divider feed the TIA output back to its input with positive gain, so part of the input capacitance is cancelled (negative Miller capacitance). An npn13G2 post-amplifier buffers the signal, a CDS sampler takes the difference of two samples in each bit, and a clocked comparator makes the decision. A small Verilog controller makes the phases and holds the 4-bit gain code.
+
+```
+photodiode - in - inverter TIA - tia - VGA - nc - post-amplifier - CDS - comparator - dout
+              |                              |
+              +------ C1 ---- mid ---- C1 ---+
+                               |
+                               C2
+```
+
+The front end follows the reference paper (Highly-Sensitive Integrating Optical Receiver With Large PIN Photodiode, sections II and III), with the on-chip CDS and decision added.
+
+## Commands
+
+Two commands do everything on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout from its Magic Tcl source into build/gds/ |
+| `make check` | builds, runs the project's own tests (`make test`), runs the kit's KLayout LVS deck on the primitives (`make klvs`), then runs `signoff run signoff/firn.toml` |
+
+`make check` is the test command, and `.ci/run` calls it after installing what it needs. Nothing in build/ is committed.
+
+## Tools
+
+The project needs these tools on PATH, with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk):
+
+- `signoff`, the sign-off command installed on the machine. It runs the kit's DRC, LVS with Magic and netgen, extraction and the specification benches, and holds every figure against signoff/firn.limits.toml. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure it found stands on signoff/pending, the list of open items that CI prints. `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
+- Magic with the kit's device generators, netgen, KLayout with its Python module (`$PYTHON_EXE`), and ngspice.
+- make, tclsh and Python 3 with venv, which `.ci/run` installs from Debian. `make test` installs pytest, pinned in requirements.txt, into build/venv.
+
+Every tool the statement of work names is served on this machine, so no substitute is used.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| layout/primitives | one Magic Tcl file per primitive cell, a drawing procedure with named parameters |
+| layout/blocks | Magic Tcl of the blocks, built only from primitives |
+| layout/lib | drawing helpers shared by all cells |
+| schematic | SPICE subcircuit of each cell, written apart from the layout |
+| sizing | hand sizing in numpy and its report |
+| benches | ngspice decks and bench scripts |
+| control | Verilog of the controller and its testbench |
+| model | Verilog-A model of the whole chain |
+| lef, symbol | committed LEF and xschem symbols |
+| signoff | firn.toml, the locked firn.limits.toml and pending |
+| doc | design notes, design_review.rst and the datasheet |
+| tests | test code, cases written here (cases), files from elsewhere (fixtures) and planted faults (faults) |
+
+A primitive is drawn by `firn::CELL name value ...`, and `make` builds its default instance into build/gds/CELL.gds. A Magic error, a Tcl error or a missing output fails the target. Overrides for a single run go in `FIRN_PARAMS`, for example `FIRN_PARAMS="wn 4 wp 8"`.
+
+## Status
+
+The inverter, the reset switch and the guard ring are drawn. Everything else of the specification is on signoff/pending.
