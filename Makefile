@@ -49,13 +49,27 @@ test: $(VENV)/installed
 
 # KIT LVS
 # The kit's own KLayout LVS deck on each primitive, one run folder per cell.
-KLVS_CELLS := inverter reset_switch guard_ring
+# The deck purges a cell with no device, so a guard ring is compared on
+# Magic's extraction instead (ports only).
+KLVS_CELLS := inverter reset_switch
+NETCHECK_CELLS := guard_ring
 
-klvs: $(KLVS_CELLS:%=build/klvs/%.ok)
+klvs: $(KLVS_CELLS:%=build/klvs/%.ok) $(NETCHECK_CELLS:%=build/klvs/%.net)
 
 build/klvs/%.ok: build/gds/%.gds schematic/%.spice layout/klvs.tcl
 	@rm -rf build/klvs/$* $@ && mkdir -p build/klvs
 	@PDK_ROOT=$(PDK_ROOT) tclsh layout/klvs.tcl $* build/gds/$*.gds schematic/$*.spice build/klvs/$*
+	@touch $@
+
+build/klvs/%.net: build/gds/%.gds schematic/%.spice layout/netcheck.tcl | kit
+	@rm -rf build/klvs/$* $@ && mkdir -p build/klvs/$*
+	@NETCHECK_CELL=$* NETCHECK_GDS=$(CURDIR)/build/gds/$*.gds NETCHECK_SCHEMATIC=$(CURDIR)/schematic/$*.spice \
+	    NETCHECK_DIR=$(CURDIR)/build/klvs/$* $(MAGIC) $(CURDIR)/layout/netcheck.tcl </dev/null \
+	    >build/klvs/$*/netcheck.out 2>build/klvs/$*/netcheck.err \
+	    || { cat build/klvs/$*/netcheck.err >&2; exit 1; }
+	@if grep -v -x -F '$(MAGIC_NOTICE)' build/klvs/$*/netcheck.err >&2; then \
+	    echo "netcheck: magic reported errors on $*" >&2; exit 1; fi
+	@grep -h '^netcheck:' build/klvs/$*/netcheck.out
 	@touch $@
 
 check: all test klvs

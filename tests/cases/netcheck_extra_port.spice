@@ -1,0 +1,2 @@
+.subckt guard_ring vss vdd sub
+.ends

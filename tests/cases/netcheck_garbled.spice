@@ -1,0 +1,3 @@
+.subckt guard_ring vss vdd
+<<<<<<< ours
+.ends

@@ -1,0 +1,78 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCHEMATIC = ROOT / "schematic" / "inverter.spice"
+
+
+@pytest.fixture(scope="module")
+def gds():
+    subprocess.run(["make", "build/gds/inverter.gds"], cwd=ROOT, check=True)
+    return ROOT / "build" / "gds" / "inverter.gds"
+
+
+def klvs(tmp_path, gds, schematic, **env):
+    command = ["tclsh", "layout/klvs.tcl", "inverter", str(gds), str(schematic), str(tmp_path / "run")]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, **env}, timeout=600)
+
+
+def refused(result, reason):
+    assert result.returncode != 0
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("klvs: inverter: ")
+    assert reason in lines[0]
+
+
+# KIT DECK RUNS
+
+def test_inverter_passes(tmp_path, gds):
+    result = klvs(tmp_path, gds, SCHEMATIC)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "klvs: inverter: netlists match"
+
+
+def test_wider_device_fails(tmp_path, gds):
+    refused(klvs(tmp_path, gds, CASES / "klvs_inverter_wide.spice"), "netlists do not match")
+
+
+def test_swapped_nets_fail(tmp_path, gds):
+    refused(klvs(tmp_path, gds, CASES / "klvs_inverter_swapped.spice"), "netlists do not match")
+
+
+def test_deck_crash_fails(tmp_path, gds):
+    junk = tmp_path / "inverter.gds"
+    junk.write_bytes(b"not a stream file\n" * 10)
+    refused(klvs(tmp_path, junk, SCHEMATIC), "kit LVS deck failed with exit code 1")
+
+
+# REFUSED BEFORE THE DECK
+
+def test_missing_gds_fails(tmp_path):
+    refused(klvs(tmp_path, tmp_path / "inverter.gds", SCHEMATIC), "no GDS at")
+
+
+def test_garbled_schematic_fails(tmp_path, gds):
+    result = klvs(tmp_path, gds, CASES / "klvs_garbled.spice")
+    refused(result, "klvs_garbled.spice:4: cannot read parameter 'l=0.2<<<<<<<'")
+    assert not (tmp_path / "run" / "run_lvs.out").exists()
+
+
+def test_wrong_kit_fails(tmp_path, gds):
+    refused(klvs(tmp_path, gds, SCHEMATIC, PDK_ROOT=str(tmp_path / "nokit")), "no kit LVS deck at")
+
+
+def test_missing_python_fails(tmp_path, gds):
+    refused(klvs(tmp_path, gds, SCHEMATIC, PYTHON_EXE=str(tmp_path / "python3")), "no Python at")
+
+
+# A stand-in for Python that exits 0 and writes nothing.
+def test_missing_report_fails(tmp_path, gds):
+    result = klvs(tmp_path, gds, SCHEMATIC, PYTHON_EXE=shutil.which("true"))
+    refused(result, "kit LVS deck wrote no log")
