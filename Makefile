@@ -14,7 +14,7 @@ LAYOUT_LIB := layout/lib/firn.tcl layout/build.tcl $(wildcard layout/primitives/
 # Magic prints this one on stderr whenever a generator cell is made in batch.
 MAGIC_NOTICE := Box tool must be present
 
-.PHONY: all gds test klvs check clean kit
+.PHONY: all gds test klvs check clean kit tables sizing
 .DELETE_ON_ERROR:
 
 all: gds
@@ -46,6 +46,15 @@ $(VENV)/installed: requirements.txt
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q tests
+
+# SIZING
+# The tables and the report are committed; these rebuild them.
+tables:
+	@rm -rf build/run/tables
+	tclsh sizing/make_tables.tcl sizing/tables build/run/tables
+
+sizing: $(VENV)/installed
+	$(VENV)/bin/python sizing/firn_sizing.py
 
 # KIT LVS
 # The kit's own KLayout LVS deck on each primitive, one run folder per cell.

@@ -212,3 +212,64 @@ paper, recomputed.
 
 A later change to the architecture gets the same kind of review, and its
 findings are added to this table.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised three more cases,
+found without simulation. Each was taken through the hand sizing (sizing/report.md,
+written by ``make sizing``), which is the shortest calculation that shows it
+before the blocks exist. All three hold for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 32 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The npn post-amplifier has no headroom. With its bases held at
+       vpa - 0.4 V, a V_BE of about 0.9 V leaves the emitters near 0.05 V at
+       vpa = 1.35 V and below zero when cold, while a linear pair needs drop
+       across its emitter resistors and about 0.1 V for its MOS tail. The
+       comparator preamplifier sits at the same level.
+     - high
+     - The sizing puts a 3 to 1 capacitive attenuator between nc and the
+       bases and restores the bases to vpa - 0.1 V. The tail node then stays
+       at 0.37 V or more at the locked corners with twice the pedestal plus
+       1,500 electrons on the bases, and the off-side V_CE is at most 1.13 V.
+       At ss, -40 C, 1.08 V the tail node falls to 0.15 V. The block is not
+       drawn yet.
+     - Post-amplifier table of the sizing report.
+       ``plan:case:post_amp_headroom``, ``plan:block:post_amp``
+   * - S2
+     - The TIA settles too slowly for CDS to remove the reset charge and the
+       pedestal. The review's estimate was 1.65 ns against the 2 ns before
+       the first sample. The sizing's nodal model (in, tia, nc and mid) puts
+       the time constant at code 15 at 1.27 ns at typical and 2.23 ns at
+       slow, because the positive feedback slows the VGA pole by 1/(1 - T).
+       CDS rejection at 2 ns is then 8 to 22 dB against the 30 dB row. A cds
+       bench that places its charge during rst would hide this.
+     - high
+     - No sizing of the planned circuit meets 0.55 ns at every code: the
+       best of the candidates is 2.23 ns at slow. The rule stands as a listed
+       miss. The report gives the delay from rst to the first sample that 30
+       dB would need at each corner. The cds bench must place its probe charge
+       just after rst falls.
+     - Settling table of the sizing report, and the cds bench when built.
+       ``miss:sizing_tia_settling``, ``plan:case:cds_probe``,
+       ``plan:bench:cds``
+   * - S3
+     - The comparator followers cannot reach the planned 0.8 V latch input.
+       The preamplifier collectors cannot rise above vpa, and one V_BE below
+       them is about 0.6 V at best. An NMOS-input latch barely conducts at the
+       low end.
+     - medium
+     - With the preamplifier at vpa - 0.1 V and a gain of 6, the followers sit
+       at 0.48 to 0.72 V at the locked corners and 0.41 V at ss, -40 C, 1.08 V.
+       The latch is to have PMOS inputs on vdd. The block is not drawn yet.
+     - Swing table of the sizing report (follower column).
+       ``plan:case:comparator_latch``, ``plan:block:comparator``

@@ -268,7 +268,7 @@ class Design:
     switch_wn: float = 2.0       # reset transmission gate, main devices
     switch_wp: float = 4.0
     switch_length: float = 0.13
-    vga_w: float = 4.0           # input pair, each side
+    vga_w: float = 8.0           # input pair, each side
     vga_length: float = 0.25
     vga_tail: float = 30e-6      # each side
     vga_load_drop: float = 0.30  # I R_L at typical
@@ -510,11 +510,18 @@ def reset_residual(corner, design, typical, code=15):
     g_on = fe["switch"]["g_on"]
     cap = np.array([[c_in + fe["c_f"], -fe["c_f"]], [-fe["c_f"], fe["c_o"] + fe["c_f"]]])
     cond = np.array([[g_on, -g_on], [inv["gm"] - g_on, inv["gds"] + g_on]])
-    values, vectors = np.linalg.eig(-np.linalg.solve(cap, cond))
-    weights = np.linalg.solve(vectors, start)
-    state = (vectors @ (weights * np.exp(values * T_RESET))).real
+    state, tau = linear_response(cap, cond, start, T_RESET)
     return {"start_in": start[0], "start_tia": start[1], "residual": abs(state[0]),
-            "r_on": 1 / g_on, "tau": 1 / min(abs(values.real))}
+            "r_on": 1 / g_on, "tau": tau}
+
+
+def linear_response(cap, cond, start, time):
+    """State of C dv/dt = -G v at a time from a start, and the slowest time constant."""
+    values, vectors = np.linalg.eig(-np.linalg.solve(cap, cond))
+    weights = np.linalg.solve(vectors, np.asarray(start, float))
+    state = (vectors @ (weights * np.exp(values * time))).real
+    decaying = [abs(v.real) for v in values if abs(v.real) > 1.0]
+    return state, 1 / min(decaying)
 
 
 def choose_switch(corner, design, typical, widths=np.arange(1.0, 12.01, 0.5)):
@@ -618,6 +625,19 @@ def post_amp(corner, design, typical, r_e_typical, fe):
     }
 
 
+def post_amp_misses(pa, design):
+    misses = []
+    if pa["tail_node"] < design.pa_tail_headroom:
+        misses.append("tail headroom")
+    if pa["vce_off"] > 1.4:
+        misses.append("off-side V_CE")
+    if pa["vce_on_min"] < 0.3:
+        misses.append("on-side saturation")
+    if pa["linear"] < 2 * pa["swing_in"]:
+        misses.append("linear range")
+    return misses
+
+
 # COMPARATOR
 
 def comparator_levels(corner, design):
@@ -675,11 +695,11 @@ def loop_rules(by_corner, steps=tuple((k, k + 1) for k in range(1, 15))):
         corner, value = pick(values)
         rows.append((rule, corner, value, limit, bound, holds(value, limit, bound)))
 
-    add("|C_M| at code 15", weakest, {c: r[15]["c_m"] for c, r in by_corner.items()},
+    add("C_M magnitude at code 15", weakest, {c: r[15]["c_m"] for c, r in by_corner.items()},
         RULES["c_m_top_min"], "min")
     add("T at code 15", strongest, {c: r[15]["loop_gain"] for c, r in by_corner.items()},
         RULES["loop_gain_top_max"], "max")
-    add("|C_M| at code 1", strongest, {c: r[1]["c_m"] for c, r in by_corner.items()},
+    add("C_M magnitude at code 1", strongest, {c: r[1]["c_m"] for c, r in by_corner.items()},
         RULES["c_m_low_max"], "max")
     add("largest step between adjacent codes", strongest,
         {c: max(r[b]["c_m"] - r[a]["c_m"] for a, b in steps) for c, r in by_corner.items()},
@@ -708,7 +728,7 @@ def nc_swing(fe):
 # SELECTION
 
 # Rules that keep a binding row of the specification in reach after extraction.
-GUARDS_BINDING_ROW = ("|C_M| at code 15", "T at code 15", "|C_M| at code 1", "C_int,eff at the best code")
+GUARDS_BINDING_ROW = ("C_M magnitude at code 15", "T at code 15", "C_M magnitude at code 1", "C_int,eff at the best code")
 
 
 def evaluate(tables, design, corners=LOCKED, codes=CODES):
@@ -738,11 +758,21 @@ def choose_front_end(tables, base):
                     and not row[0].startswith("settling"))
         tau = max(result[c][15]["tau"] for c in LOCKED)
         current = max(inverter(tables[c], design)["current"] for c in LOCKED)
-        candidates.append((guarding, other, tau, current, design))
+        candidates.append((guarding, other, tau, current, design, rules))
     if not candidates:
         raise ValueError("no front-end candidate could be evaluated")
     candidates.sort(key=lambda item: item[:4])
-    return candidates[0][4], len(candidates), sum(1 for c in candidates if c[0] == 0 and c[1] == 0)
+    best = {}
+    for guarding, _, _, _, _, rules in candidates:
+        if guarding:
+            continue
+        for name, _, value, _, bound, _ in rules:
+            if name in GUARDS_BINDING_ROW:
+                continue
+            if name not in best or (value < best[name] if bound == "max" else value > best[name]):
+                best[name] = value
+    return {"design": candidates[0][4], "tried": len(candidates),
+            "guarded": sum(1 for c in candidates if c[0] == 0), "best": best}
 
 
 def sample_delay_for_rejection(fe, rejection_db=30.0):
@@ -772,14 +802,18 @@ def fmt(value, scale=1.0, digits=2):
 def build(tables):
     """Every choice and figure of the report, as data."""
     typical = tables["typical"]
-    design, tried, passing = choose_front_end(tables, Design())
-    design = choose_switch(tables["slow_cold"], design, typical)
+    base = choose_switch(tables["slow_cold"], Design(), typical)
+    choice = choose_front_end(tables, base)
+    design = choose_switch(tables["slow_cold"], choice["design"], typical)
+    if design != choice["design"]:
+        choice = choose_front_end(tables, design)
+        design = choice["design"]
     names = LOCKED + CROSSINGS
     result = evaluate(tables, design, names)
     top = max((result[c][15] for c in LOCKED), key=lambda fe: post_amp_input_swing(design, fe))
     r_e = post_amp_emitter_resistor(design, top, typical)
     return {
-        "design": design, "tried": tried, "passing": passing, "result": result,
+        "design": design, "choice": choice, "result": result,
         "rules_locked": loop_rules({c: result[c] for c in LOCKED}),
         "rules_crossing": loop_rules({c: result[c] for c in CROSSINGS}),
         "reset": {c: reset_residual(tables[c], design, typical) for c in names},
@@ -810,8 +844,7 @@ def report(data):
     fixed, r_unit = data["vga_segments"]
     add("| Part | Choice |")
     add("|---|---|")
-    add(f"| inverter | Wn {d.wn:g} um, Wp {d.wp:g} um, L {d.length:g} um (best of {data['tried']} candidates, "
-        f"{data['passing']} meeting the loop rules other than settling) |")
+    add(f"| inverter | Wn {d.wn:g} um, Wp {d.wp:g} um, L {d.length:g} um |")
     add(f"| divider | C1 {d.c1 * 1e15:g} fF, C2 {d.c2 * 1e15:g} fF at typical MIM |")
     add(f"| reset switch | NMOS {d.switch_wn:g} um, PMOS {d.switch_wp:g} um, L {d.switch_length:g} um, "
         f"dummies half of each |")
@@ -851,6 +884,18 @@ def report(data):
         add("")
 
     add("## Loop rules")
+    add("")
+    choice = data["choice"]
+    add(f"The inverter width, VGA pair width, load drop and top-code gain were chosen from {choice['tried']} "
+        f"candidates, of which {choice['guarded']} meet every rule that guards a binding row (the first four). "
+        "Among those, the one with the least settling time constant at code 15 was taken. The best figure any "
+        "of them reaches on the other rules is:")
+    add("")
+    for name, value in choice["best"].items():
+        scale, unit = (1e15, " fF") if "C_M" in name or "step" in name else ((1e9, " ns") if "settling" in name else (1, ""))
+        add(f"- {name}: {fmt(value, scale)}{unit}")
+    add("")
+    add("The step rule is judged here on codes 1 to 2 and 14 to 15 only; the tables below judge every step.")
     add("")
     for title, rows in (("Locked corners", data["rules_locked"]), ("Crossing corners (printed only)", data["rules_crossing"])):
         add(f"### {title}")
@@ -937,15 +982,17 @@ def report(data):
     add("## Post-amplifier")
     add("")
     add("| Corner | V_BE (V) | emitters (V) | tail node, lowest (V) | gain from bases | nc to output | "
-        "off-side V_CE (V) | on-side V_CE, least (V) |")
-    add("|---|---|---|---|---|---|---|---|")
+        "off-side V_CE (V) | on-side V_CE, least (V) | Result |")
+    add("|---|---|---|---|---|---|---|---|---|")
     for c in names:
         pa = data["post_amp"][c]
         add(f"| {c} | {pa['vbe']:.3f} | {pa['emitter']:.3f} | {pa['tail_node']:.3f} | {pa['gain']:.2f} | "
-            f"{pa['overall']:.2f} | {pa['vce_off']:.2f} | {pa['vce_on_min']:.2f} |")
+            f"{pa['overall']:.2f} | {pa['vce_off']:.2f} | {pa['vce_on_min']:.2f} | "
+            f"{', '.join(post_amp_misses(pa, d)) or 'holds'} |")
     add("")
-    add(f"The tail mirror needs {d.pa_tail_headroom:g} V; the off-side V_CE is the overload case, with the "
-        "other side carrying the whole tail, against the 1.4 V row.")
+    add(f"The tail mirror needs {d.pa_tail_headroom:g} V at the lowest tail node, reached with twice the pedestal "
+        "plus 1,500 electrons on the bases. The off-side V_CE is the overload case, with the other side carrying "
+        "the whole tail, against the 1.4 V row. The on side must keep 0.3 V out of saturation.")
     add("")
 
     add("## Current")
@@ -956,6 +1003,24 @@ def report(data):
         add(f"| {block} | {budget * 1e3:.2f} | " + " | ".join(
             f"{data['currents'][c][block] * 1e3:.3f}" for c in names) + " |")
     add("| total | 1.75 | " + " | ".join(f"{sum(data['currents'][c].values()) * 1e3:.3f}" for c in names) + " |")
+    add("")
+    add("The inverter current follows the corner. Every other block is fed from the 10 uA ibias through mirrors "
+        "and is given at its design current.")
+    add("")
+
+    add("## Model limits")
+    add("")
+    add("- Per-um device figures come from 1 um wide single-finger devices in the tables, so narrow-width and "
+        "finger effects of the drawn devices are not in them.")
+    add("- The VGA is a transconductance into a resistive load with one pole. Its DC loop is not modelled, and "
+        "the room at nc keeps 0.1 V for the input device and 0.1 V for its cascode.")
+    add("- The reset model is small-signal, so a large tia excursion settles faster here than in the recovery "
+        "bench, which measures the recovery row.")
+    add("- The noise counts the inverter only. At code 15 the negative capacitance over-compensates the input "
+        "capacitance, so the capacitance of equation (4) is negative and the estimate is small there. The VGA, "
+        "reset and later stages are carried at their budgets.")
+    add("- The comparator follower level is the preamplifier collector at balance less one V_BE, with no "
+        "load on the follower.")
     add("")
     return "\n".join(lines) + "\n"
 

@@ -2,8 +2,8 @@ proc firn::reset_switch_defaults {} {
     set wmin [firn::kit_minimum sg13_lv_nmos wmin]
     set lmin [firn::kit_minimum sg13_lv_nmos lmin]
     return [list \
-        [list wn 2.0 [expr {2 * $wmin}] real] \
-        [list wp 4.0 [expr {2 * $wmin}] real] \
+        [list wn 1.0 [expr {2 * $wmin}] real] \
+        [list wp 2.0 [expr {2 * $wmin}] real] \
         [list l 0.13 $lmin real]]
 }
 

@@ -1,0 +1,290 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import firn_sizing as sizing  # noqa: E402
+
+ROOT = HERE.parent
+DECK = HERE / "crosscheck.sp"
+RUNDIR = ROOT / "build" / "run" / "crosscheck"
+OSDI = ("psp103.osdi", "r3_cmc.osdi")
+VECTORS = ("in_light", "tia_light", "in_dark", "tia_dark")
+RUN_FILES = {".spiceinit", "deck.sp", "values.sp", "ngspice.out", "data.txt"}
+
+CODE = 15
+ELECTRONS = 200
+TOLERANCE = 0.20
+
+# Stimulus, in seconds
+TIMING = {
+    "t_reset": sizing.T_RESET,
+    "t_edge": 50e-12,
+    "t_charge": 7e-9,
+    "t_rise": 10e-12,
+    "t_width": 100e-12,
+    "t_step": 1e-12,
+    "t_stop": sizing.TBIT,
+}
+
+# One-pole fit of the settling after the charge pulse
+FIT_DELAY = 1e-9          # after the pulse ends, for the fast pole to die out
+FIT_FLOOR = 0.01          # of the final step
+FIT_POINTS_MIN = 200
+FIT_DEVIATION_MAX = 0.05  # in ln of the residual
+
+# ngspice lines that every run on the kit's models prints. The RF variant of
+# the MOS model needs psp103_nqs.osdi, which is not loaded, and is dropped.
+KIT_NOTICES = (
+    re.compile(r"^Warning: m=xx on \.subckt line will override multiplier m hierarchy!$"),
+    re.compile(r"^Unknown model type pspnqs103va - ignored$"),
+)
+KIT_MODEL_ISSUE = re.compile(r"^Warning: Model issue on line \d+ :$")
+TROUBLE = re.compile(r"error|warning|ignored|could not|cannot|fatal|abort|too small|singular|unknown|not found",
+                     re.IGNORECASE)
+
+
+class CrosscheckError(Exception):
+    pass
+
+
+# KIT AND TOOLS
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_files():
+    kit = pdk_root() / sizing.KIT / "libs.tech" / "ngspice"
+    return kit / "models" / "cornerMOSlv.lib", [kit / "osdi" / name for name in OSDI]
+
+
+def require_tools():
+    if shutil.which("ngspice") is None:
+        raise CrosscheckError("ngspice is not on PATH")
+    models, osdi = kit_files()
+    for path in [models] + osdi:
+        if not path.is_file():
+            raise CrosscheckError(f"kit file {path} is missing (PDK_ROOT={pdk_root()})")
+
+
+# MODEL SIDE
+
+def model_point(tables, data):
+    """The design and the code-15 front end at the typical corner, from a build() result."""
+    typical = tables["typical"]
+    if typical.process != "tt":
+        raise CrosscheckError(f"the typical table is for process {typical.process}, the deck loads mos_tt")
+    return data["design"], data["result"]["typical"][CODE]
+
+
+def model_figures(fe):
+    return {"c_int_eff": fe["c_int_eff"], "tau": fe["tau"], "a0": fe["a0"]}
+
+
+def deck_parameters(typical, design, fe):
+    """Values for the deck's .param lines, in SI units, all taken from the sizing model."""
+    # C1 and C2 are recovered from the model's own C_eq and C_sh (C1 = C_eq + C_sh),
+    # so the MIM corner and the bottom plate on mid come with them.
+    c1 = fe["c_eq"] + fe["c_sh"]
+    c2 = c1 * c1 / fe["c_eq"] - 2 * c1
+    vga = fe["vga"]
+    parameters = {
+        "temp": typical.temp,
+        "vdd": typical.vdd,
+        "wn": design.wn * 1e-6,
+        "wp": design.wp * 1e-6,
+        "length": design.length * 1e-6,
+        "switch_wn": design.switch_wn * 1e-6,
+        "switch_wp": design.switch_wp * 1e-6,
+        "switch_length": design.switch_length * 1e-6,
+        "c_pd": design.c_pd,
+        "c_wire_in": design.c_wire_in,
+        "c_wire_tia": design.c_wire_tia,
+        "c_wire_int": design.c_wire_int,
+        "c1": c1,
+        "c2": c2,
+        "c_nc": design.c_nc,
+        "c_vga": sizing.vga_input_capacitance(typical, design, fe["a1"]),
+        "r_load": vga["r_load"],
+        "g_vga": fe["a1"] / vga["r_load"],
+        "v_nc": vga["nc"],
+        "v_ref": fe["inverter"]["vsw"],
+        "charge": ELECTRONS * sizing.Q,
+    }
+    parameters.update(TIMING)
+    return parameters
+
+
+# SIMULATION
+
+def write_run_folder(rundir, deck, parameters):
+    rundir = Path(rundir)
+    if rundir.exists() and any(rundir.iterdir()):
+        raise CrosscheckError(f"run folder {rundir} is not empty")
+    rundir.mkdir(parents=True, exist_ok=True)
+    _, osdi = kit_files()
+    (rundir / ".spiceinit").write_text(
+        "set ngbehavior=hsa\nset num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi))
+    lines = [f".temp {parameters['temp']:g}"]
+    lines += [f".param {name}={value:.9g}" for name, value in parameters.items() if name != "temp"]
+    (rundir / "values.sp").write_text("\n".join(lines) + "\n")
+    shutil.copyfile(deck, rundir / "deck.sp")
+
+
+def check_log(log, where):
+    lines = log.splitlines()
+    for number, line in enumerate(lines):
+        text = line.strip()
+        if KIT_MODEL_ISSUE.match(text):
+            following = " ".join(lines[number + 1:number + 3])
+            if "pspnqs103va" in following:
+                continue
+        if any(pattern.match(text) for pattern in KIT_NOTICES):
+            continue
+        if TROUBLE.search(text):
+            raise CrosscheckError(f"ngspice reported '{text}' (see {where})")
+
+
+def read_data(path, t_stop):
+    if not path.is_file() or path.stat().st_size == 0:
+        raise CrosscheckError(f"ngspice wrote no data ({path} is missing or empty)")
+    rows = path.read_text().splitlines()
+    expected = ["time"] + [f"v({name})" for name in VECTORS]
+    if rows[0].split() != expected:
+        raise CrosscheckError(f"{path}: header is '{rows[0].strip()}', not '{' '.join(expected)}'")
+    values = []
+    for number, row in enumerate(rows[1:], 2):
+        fields = row.split()
+        try:
+            if len(fields) != len(expected):
+                raise ValueError
+            values.append([float(field) for field in fields])
+        except ValueError:
+            raise CrosscheckError(f"{path}:{number}: cannot read '{row.strip()[:60]}'") from None
+    data = np.array(values)
+    if len(data) < 2 or not np.all(np.isfinite(data)):
+        raise CrosscheckError(f"{path}: no usable rows")
+    if abs(data[-1, 0] - t_stop) > 1e-3 * t_stop:
+        raise CrosscheckError(f"{path}: the transient stops at {data[-1, 0]:.4g} s, not {t_stop:.4g} s")
+    return data
+
+
+def simulate(parameters, rundir, deck=DECK):
+    """Runs the deck once in its own folder and returns the simulated figures."""
+    require_tools()
+    rundir = Path(rundir)
+    write_run_folder(rundir, deck, parameters)
+    env = dict(os.environ, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
+    with open(rundir / "ngspice.out", "w") as out:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, env=env, stdin=subprocess.DEVNULL,
+                                stdout=out, stderr=subprocess.STDOUT).returncode
+    log = (rundir / "ngspice.out").read_text(errors="replace")
+    if status != 0:
+        raise CrosscheckError(f"ngspice exited with status {status} (see {rundir / 'ngspice.out'})")
+    check_log(log, rundir / "ngspice.out")
+    data = read_data(rundir / "data.txt", parameters["t_stop"])
+    return measure(data, parameters)
+
+
+def measure(data, parameters):
+    time, in_light, tia_light, in_dark, tia_dark = data.T
+    step_tia = tia_light - tia_dark
+    step_in = in_light - in_dark
+    final_tia, final_in = step_tia[-1], step_in[-1]
+    if final_tia == 0 or final_in == 0:
+        raise CrosscheckError("the charge left no step on tia or in")
+    figures = {"c_int_eff": parameters["charge"] / final_tia, "a0": -final_tia / final_in,
+               "step_tia": final_tia, "step_in": final_in}
+    figures.update(settling_fit(time, step_tia, parameters))
+    return figures
+
+
+def settling_fit(time, step, parameters):
+    """Slowest time constant from a straight line through ln of the remaining step."""
+    start = parameters["t_charge"] + parameters["t_width"] + 2 * parameters["t_rise"] + FIT_DELAY
+    left = (step[-1] - step) / step[-1]
+    after = time >= start
+    below = np.nonzero(after & (left < FIT_FLOOR))[0]
+    if not len(below):
+        raise CrosscheckError(f"tia is still {left[-1] * 100:.1f} % short of its final step at the end of the bit")
+    window = after & (time < time[below[0]])
+    if np.count_nonzero(window) < FIT_POINTS_MIN or np.any(left[window] <= 0):
+        raise CrosscheckError("tia does not settle monotonically after the charge pulse, no one-pole fit")
+    slope, offset = np.polyfit(time[window], np.log(left[window]), 1)
+    deviation = np.max(np.abs(np.log(left[window]) - (slope * time[window] + offset)))
+    if slope >= 0 or deviation > FIT_DEVIATION_MAX:
+        raise CrosscheckError(f"one-pole fit of the settling misses by {deviation:.3f} in ln, over {FIT_DEVIATION_MAX}")
+    return {"tau": -1 / slope, "fit_from": time[window][0], "fit_to": time[window][-1], "fit_deviation": deviation}
+
+
+# COMPARISON
+
+def compare(model, simulated, tolerance=TOLERANCE):
+    """Rows of (figure, model, simulated, relative difference, within tolerance)."""
+    rows = []
+    for name, value in model.items():
+        difference = (simulated[name] - value) / abs(value)
+        rows.append((name, value, simulated[name], difference, abs(difference) <= tolerance))
+    return rows
+
+
+UNITS = {"c_int_eff": ("C_int,eff", "fF", 1e15), "tau": ("tau", "ns", 1e9), "a0": ("abs(A0)", "", 1)}
+
+
+def table(rows):
+    lines = ["| Figure | Model | ngspice | Difference |", "|---|---|---|---|"]
+    for name, model, simulated, difference, ok in rows:
+        label, unit, scale = UNITS[name]
+        unit = f" {unit}" if unit else ""
+        lines.append(f"| {label} | {model * scale:.3f}{unit} | {simulated * scale:.3f}{unit} | "
+                     f"{difference * 100:+.1f} %{'' if ok else ' OUTSIDE'} |")
+    return "\n".join(lines)
+
+
+# MAIN
+
+def clear_rundir(rundir):
+    """Removes an earlier run, refusing a folder that holds anything else."""
+    if not rundir.exists():
+        return
+    strangers = [path.name for path in rundir.iterdir() if path.name not in RUN_FILES]
+    if strangers:
+        raise CrosscheckError(f"{rundir} holds {', '.join(sorted(strangers))}, not a crosscheck run")
+    shutil.rmtree(rundir)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="C_int,eff, tau and A0 of the hand sizing against ngspice at tt")
+    parser.add_argument("--tables", default=str(HERE / "tables"))
+    parser.add_argument("--rundir", default=str(RUNDIR))
+    parser.add_argument("--deck", default=str(DECK))
+    args = parser.parse_args(argv)
+    try:
+        require_tools()
+        clear_rundir(Path(args.rundir))
+        tables = sizing.read_tables(args.tables)
+        design, fe = model_point(tables, sizing.build(tables))
+        simulated = simulate(deck_parameters(tables["typical"], design, fe), args.rundir, args.deck)
+    except (CrosscheckError, sizing.TableError) as error:
+        print(f"crosscheck: {error}", file=sys.stderr)
+        return 2
+    rows = compare(model_figures(fe), simulated)
+    print(table(rows))
+    outside = [row[0] for row in rows if not row[4]]
+    if outside:
+        print(f"crosscheck: outside {TOLERANCE * 100:g} %: {', '.join(outside)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
