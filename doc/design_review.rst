@@ -239,8 +239,8 @@ before the blocks exist. All three hold for the plan.
      - high
      - The sizing puts a 3 to 1 capacitive attenuator between nc and the
        bases and restores the bases to vpa - 0.1 V. The tail node then stays
-       at 0.37 V or more at the locked corners with twice the pedestal plus
-       1,500 electrons on the bases, and the off-side V_CE is at most 1.13 V.
+       at 0.36 V or more at the locked corners with twice the pedestal plus
+       1,500 electrons on the bases, and the off-side V_CE is at most 1.14 V.
        At ss, -40 C, 1.08 V the tail node falls to 0.15 V. The block is not
        drawn yet.
      - Post-amplifier table of the sizing report.
@@ -249,13 +249,13 @@ before the blocks exist. All three hold for the plan.
      - The TIA settles too slowly for CDS to remove the reset charge and the
        pedestal. The review's estimate was 1.65 ns against the 2 ns before
        the first sample. The sizing's nodal model (in, tia, nc and mid) puts
-       the time constant at code 15 at 1.27 ns at typical and 2.23 ns at
+       the time constant at code 15 at 1.15 ns at typical and 1.88 ns at
        slow, because the positive feedback slows the VGA pole by 1/(1 - T).
-       CDS rejection at 2 ns is then 8 to 22 dB against the 30 dB row. A cds
+       CDS rejection at 2 ns is then 9 to 23 dB against the 30 dB row. A cds
        bench that places its charge during rst would hide this.
      - high
      - No sizing of the planned circuit meets 0.55 ns at every code: the
-       best of the candidates is 2.23 ns at slow. The rule stands as a listed
+       best of the candidates is 1.88 ns at slow. The rule stands as a listed
        miss. The report gives the delay from rst to the first sample that 30
        dB would need at each corner. The cds bench must place its probe charge
        just after rst falls.

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import shutil
@@ -31,7 +32,7 @@ TIMING = {
     "t_charge": 7e-9,
     "t_rise": 10e-12,
     "t_width": 100e-12,
-    "t_step": 1e-12,
+    "t_step": 2e-12,
     "t_stop": sizing.TBIT,
 }
 
@@ -39,7 +40,8 @@ TIMING = {
 FIT_DELAY = 1e-9          # after the pulse ends, for the fast pole to die out
 FIT_FLOOR = 0.01          # of the final step
 FIT_POINTS_MIN = 200
-FIT_DEVIATION_MAX = 0.05  # in ln of the residual
+FIT_DEVIATION_MAX = 0.05  # in ln of the remaining step
+UNSETTLED_MAX = 1e-3      # of the step, at the end of the bit
 
 # ngspice lines that every run on the kit's models prints. The RF variant of
 # the MOS model needs psp103_nqs.osdi, which is not loaded, and is dropped.
@@ -178,52 +180,62 @@ def read_data(path, t_stop):
     return data
 
 
-def simulate(parameters, rundir, deck=DECK):
-    """Runs the deck once in its own folder and returns the simulated figures."""
+def run_deck(parameters, rundir, deck=DECK):
+    """Runs a deck once in its own folder and returns its time and four node voltages."""
     require_tools()
     rundir = Path(rundir)
     write_run_folder(rundir, deck, parameters)
-    env = dict(os.environ, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK_ROOT=str(pdk_root()))
     with open(rundir / "ngspice.out", "w") as out:
         status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, env=env, stdin=subprocess.DEVNULL,
                                 stdout=out, stderr=subprocess.STDOUT).returncode
-    log = (rundir / "ngspice.out").read_text(errors="replace")
     if status != 0:
         raise CrosscheckError(f"ngspice exited with status {status} (see {rundir / 'ngspice.out'})")
-    check_log(log, rundir / "ngspice.out")
-    data = read_data(rundir / "data.txt", parameters["t_stop"])
-    return measure(data, parameters)
+    check_log((rundir / "ngspice.out").read_text(errors="replace"), rundir / "ngspice.out")
+    return read_data(rundir / "data.txt", parameters["t_stop"])
 
 
-def measure(data, parameters):
-    time, in_light, tia_light, in_dark, tia_dark = data.T
-    step_tia = tia_light - tia_dark
-    step_in = in_light - in_dark
-    final_tia, final_in = step_tia[-1], step_in[-1]
-    if final_tia == 0 or final_in == 0:
-        raise CrosscheckError("the charge left no step on tia or in")
-    figures = {"c_int_eff": parameters["charge"] / final_tia, "a0": -final_tia / final_in,
-               "step_tia": final_tia, "step_in": final_in}
-    figures.update(settling_fit(time, step_tia, parameters))
+def simulate(parameters, rundir, deck=DECK):
+    data = run_deck(parameters, rundir, deck)
+    figures = step_figures(data, parameters)
+    figures.update(settling_fit(data, parameters))
     return figures
 
 
-def settling_fit(time, step, parameters):
-    """Slowest time constant from a straight line through ln of the remaining step."""
-    start = parameters["t_charge"] + parameters["t_width"] + 2 * parameters["t_rise"] + FIT_DELAY
+def step_figures(data, parameters):
+    """C_int,eff and A0 from the light-dark difference at the end of the bit."""
+    _, in_light, tia_light, in_dark, tia_dark = data.T
+    step_tia = tia_light[-1] - tia_dark[-1]
+    step_in = in_light[-1] - in_dark[-1]
+    if step_tia == 0 or step_in == 0:
+        raise CrosscheckError("the charge left no step on tia or in")
+    return {"c_int_eff": parameters["charge"] / step_tia, "a0": -step_tia / step_in,
+            "step_tia": step_tia, "step_in": step_in}
+
+
+def settling_fit(data, parameters):
+    """Slowest time constant from a straight line through ln of the step still to come on tia."""
+    time = data[:, 0]
+    step = data[:, 2] - data[:, 4]
+    pulse_end = parameters["t_charge"] + parameters["t_width"] + 2 * parameters["t_rise"]
     left = (step[-1] - step) / step[-1]
-    after = time >= start
-    below = np.nonzero(after & (left < FIT_FLOOR))[0]
-    if not len(below):
-        raise CrosscheckError(f"tia is still {left[-1] * 100:.1f} % short of its final step at the end of the bit")
-    window = after & (time < time[below[0]])
+    after = time >= pulse_end + FIT_DELAY
+    if not np.any(after):
+        raise CrosscheckError("the transient ends before the settling fit can start")
+    end = time[after & (left < FIT_FLOOR)][0]
+    window = after & (time < end)
     if np.count_nonzero(window) < FIT_POINTS_MIN or np.any(left[window] <= 0):
         raise CrosscheckError("tia does not settle monotonically after the charge pulse, no one-pole fit")
     slope, offset = np.polyfit(time[window], np.log(left[window]), 1)
     deviation = np.max(np.abs(np.log(left[window]) - (slope * time[window] + offset)))
     if slope >= 0 or deviation > FIT_DEVIATION_MAX:
         raise CrosscheckError(f"one-pole fit of the settling misses by {deviation:.3f} in ln, over {FIT_DEVIATION_MAX}")
-    return {"tau": -1 / slope, "fit_from": time[window][0], "fit_to": time[window][-1], "fit_deviation": deviation}
+    tau = -1 / slope
+    unsettled = math.exp(-(parameters["t_stop"] - pulse_end) / tau)
+    if unsettled > UNSETTLED_MAX:
+        raise CrosscheckError(f"with tau = {tau * 1e9:.2f} ns, {unsettled * 100:.2f} % of the step is still "
+                              "to come at the end of the bit")
+    return {"tau": tau, "fit_from": time[window][0], "fit_to": time[window][-1], "fit_deviation": deviation}
 
 
 # COMPARISON

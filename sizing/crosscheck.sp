@@ -2,10 +2,6 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include values.sp
 
-* The 200-electron step moves in by well under 1 mV, so the tolerances are
-* set far below ngspice's defaults to keep the light-dark difference clean.
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9
-
 * FRONT END
 .subckt front_end in tia nc mid vdd rst rst_b
 

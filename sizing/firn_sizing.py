@@ -31,7 +31,8 @@ CAPTURED_ONE = 975
 OVERLOAD = 5000
 LINEAR_CHECK = 1500
 
-# Limits of the loop rules
+# Limits of the loop rules. C_int,eff is sized to 4.5 fF against the 5 fF row, the same
+# room for extraction that 105 fF and 0.75 leave against 100 fF and 0.8.
 RULES = {
     "c_m_top_min": 105e-15,
     "loop_gain_top_max": 0.75,
@@ -40,7 +41,7 @@ RULES = {
     "nc_room_fraction": 0.5,
     "tau_max": 0.55e-9,
     "reset_residual_max": 40e-6,
-    "c_int_eff_max": 5e-15,
+    "c_int_eff_max": 4.5e-15,
 }
 
 
@@ -348,7 +349,8 @@ def reset_switch(corner, design, node):
 # VGA
 
 def vga_bias(corner, design, typical):
-    """Input device gm, load, source node and unit switch resistance at one corner."""
+    """Input device gm, load, source node and unit switch resistance at one corner. The
+    floor at nc keeps 0.1 V for the input device and 0.1 V for its cascode."""
     l = design.vga_length
     vgs = vgs_for_current(corner, "nmos", l, "sat", design.vga_tail / design.vga_w)
     gm = design.vga_w * float(mos(corner, "nmos", l, "sat", vgs, "gm"))
@@ -356,8 +358,9 @@ def vga_bias(corner, design, typical):
     source = inverter(corner, design)["vsw"] - vgs
     overdrive = min(corner.vdd - source, corner.vdd - 0.2)
     r_switch = 1 / (design.vga_switch_w * float(mos(corner, "nmos", 0.13, "lin", overdrive, "gds")))
+    floor = source + 0.1 + (0.1 if design.vga_cascode else 0.0)
     return {"gm": gm, "r_load": r_load, "vgs": vgs, "source": source, "r_switch": r_switch,
-            "nc": corner.vdd - design.vga_tail * r_load}
+            "nc": corner.vdd - design.vga_tail * r_load, "floor": floor}
 
 
 def vga_segments(design, typical):
@@ -719,9 +722,7 @@ def loop_rules(by_corner, steps=tuple((k, k + 1) for k in range(1, 15))):
 def nc_swing(fe):
     """Swing of a nominal one at nc against the room down to the pair's saturation."""
     swing = NOMINAL_ONE * nc_swing_per_electron(fe["loop_gain"], fe["c_eq"])
-    bias = fe["vga"]
-    floor = bias["source"] + 0.1 + (0.1 if True else 0.0)
-    room = bias["nc"] - floor
+    room = fe["vga"]["nc"] - fe["vga"]["floor"]
     return {"swing": swing, "room": room, "fraction": swing / room if room > 0 else float("inf")}
 
 
@@ -1010,8 +1011,8 @@ def report(data):
 
     add("## Model limits")
     add("")
-    add("- Per-um device figures come from 1 um wide single-finger devices in the tables, so narrow-width and "
-        "finger effects of the drawn devices are not in them.")
+    add("- Per-um device figures come from devices of two 1 um fingers in the tables. Drawn devices with other "
+        "finger widths differ by a few percent in gm.")
     add("- The VGA is a transconductance into a resistive load with one pole. Its DC loop is not modelled, and "
         "the room at nc keeps 0.1 V for the input device and 0.1 V for its cascode.")
     add("- The reset model is small-signal, so a large tia excursion settles faster here than in the recovery "

@@ -78,8 +78,10 @@ proc header {process temp passives} {
 }
 
 # MOS
-# Devices of 1 um width, one instance per length on shared gate and drain
-# sources, so each op parameter is per um. The diode sweep (drain on gate)
+# Two 1 um fingers per instance, one instance per length on shared gate and
+# drain sources; every op parameter but vth is halved to give a per-um value.
+# The kit's model gives a single finger about a fifth more gate-drain overlap
+# per um than the multi-finger devices that the layouts draw. The diode sweep (drain on gate)
 # is the operating point of an inverter or a mirror, sat holds the drain at
 # half the supply, and lin at 10 mV gives the switch conductance.
 proc mos_rows {rundir corner process vdd temp passives device} {
@@ -101,7 +103,7 @@ proc mos_rows {rundir corner process vdd temp passives device} {
         set index 0
         foreach l [dict get $lengths $mode] {
             incr index
-            append deck "X$index $drain g 0 0 sg13_lv_$device w=1u l=${l}u ng=1\n"
+            append deck "X$index $drain g 0 0 sg13_lv_$device w=2u l=${l}u ng=2\n"
             foreach field $mos_fields {
                 lappend vectors "@n.x$index.nsg13_lv_$device\[$field\]"
             }
@@ -130,7 +132,7 @@ proc mos_rows {rundir corner process vdd temp passives device} {
                         fail "$corner $device $mode: '$value' in column $field is not a number"
                     }
                     if {$field ne "vth"} {
-                        set value [expr {abs($value)}]
+                        set value [expr {abs($value) / 2.0}]
                     }
                     lappend row [format %.4g $value]
                 }

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 
@@ -86,7 +87,7 @@ def by_corner(values):
         for k in fs.CODES:
             codes[k] = {"c_m": (100 + 5 * k) * FF if k != 1 else 10 * FF, "loop_gain": 0.5,
                         "c_int_eff": 4 * FF, "tau": 0.4e-9, "a1": 1.0, "c_eq": 2.9 * FF,
-                        "vga": {"source": 0.2, "nc": 0.9}}
+                        "vga": {"floor": 0.4, "nc": 0.9}}
         for (code, key), value in changes.items():
             codes[code][key] = value
         rows[corner] = codes
@@ -235,3 +236,25 @@ def test_committed_report_is_reproduced(tmp_path):
     fresh = [line for line in written.read_text().splitlines() if "at commit" not in line]
     committed = [line for line in (ROOT / "sizing/report.md").read_text().splitlines() if "at commit" not in line]
     assert fresh == committed
+
+
+# DRAWN SIZES
+
+def schematic_device(cell, instance):
+    for line in (ROOT / f"schematic/{cell}.spice").read_text().splitlines():
+        if line.startswith(instance + " "):
+            values = dict(word.split("=") for word in line.split()[6:])
+            return float(values["w"].rstrip("u")), float(values["l"].rstrip("u"))
+    raise AssertionError(f"{instance} not in schematic/{cell}.spice")
+
+
+def test_schematics_carry_the_sized_devices():
+    report = (ROOT / "sizing/report.md").read_text()
+    wn, wp, length = map(float, re.search(
+        r"\| inverter \| Wn ([\d.]+) um, Wp ([\d.]+) um, L ([\d.]+) um \|", report).groups())
+    assert schematic_device("inverter", "XMN") == (wn, length)
+    assert schematic_device("inverter", "XMP") == (wp, length)
+    sn, sp, sl = map(float, re.search(
+        r"\| reset switch \| NMOS ([\d.]+) um, PMOS ([\d.]+) um, L ([\d.]+) um", report).groups())
+    assert schematic_device("reset_switch", "XMN") == (sn, sl)
+    assert schematic_device("reset_switch", "XMP") == (sp, sl)

@@ -2,8 +2,8 @@ proc firn::inverter_defaults {} {
     set wmin [firn::kit_minimum sg13_lv_nmos wmin]
     set lmin [firn::kit_minimum sg13_lv_nmos lmin]
     return [list \
-        [list wn 3.0 $wmin real] \
-        [list wp 6.0 $wmin real] \
+        [list wn 4.0 $wmin real] \
+        [list wp 8.0 $wmin real] \
         [list l 0.25 $lmin real] \
         [list fingers 2 2 even] \
         [list dummies 1 1 int]]

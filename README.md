@@ -52,7 +52,7 @@ Every tool the statement of work names is served on this machine, so no substitu
 | doc | design notes, design_review.rst and the datasheet |
 | tests | test code, cases written here (cases), files from elsewhere (fixtures) and planted faults (faults) |
 
-The hand sizing lives in sizing/. `make tables` sweeps the kit's devices with ngspice into sizing/tables, and `make sizing` runs sizing/firn_sizing.py on them and writes sizing/report.md. Both outputs are committed, and `make test` checks that the typical table and the report are reproduced.
+The hand sizing lives in sizing/. `make tables` sweeps the kit's devices with ngspice into sizing/tables, and `make sizing` runs sizing/firn_sizing.py on them and writes sizing/report.md. Both outputs are committed, and `make test` checks that the typical table and the report are reproduced. sizing/crosscheck.py runs the typical front end of the report in ngspice and compares C_int,eff, the settling time constant and |A0| within 20 %, and `make test` runs it too.
 
 A primitive is drawn by `firn::CELL name value ...`, and `make` builds its default instance into build/gds/CELL.gds. A Magic error, a Tcl error or a missing output fails the target. Overrides for a single run go in `FIRN_PARAMS`, for example `FIRN_PARAMS="wn 4 wp 8"`.
 
