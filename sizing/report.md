@@ -1,6 +1,6 @@
 # Hand sizing report
 
-Written by sizing/firn_sizing.py from the tables in sizing/tables, at commit 75867b2.
+Written by sizing/firn_sizing.py from the tables in sizing/tables, at commit c7bdabe.
 Figures come from the tables and the equations of the sizing code, not from a circuit simulation, except where a table says otherwise. Crossing corners are printed, not held to the rules.
 
 ## Sizes
