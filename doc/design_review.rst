@@ -218,8 +218,8 @@ Second review
 
 A second reading of the plan and the specification raised three more cases,
 found without simulation. Each was taken through the hand sizing (sizing/report.md,
-written by ``make sizing``), which is the shortest calculation that shows it
-before the blocks exist. All three hold for the plan.
+written by ``make sizing``), which works from ngspice sweeps of the kit's devices
+and shows each case before the blocks exist. All three hold for the plan.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +251,8 @@ before the blocks exist. All three hold for the plan.
        the first sample. The sizing's nodal model (in, tia, nc and mid) puts
        the time constant at code 15 at 1.15 ns at typical and 1.88 ns at
        slow, because the positive feedback slows the VGA pole by 1/(1 - T).
+       A transient of the transistor-level inverter and switch with the same
+       divider and VGA (sizing/crosscheck.py, at tt) gives 1.14 ns.
        CDS rejection at 2 ns is then 9 to 23 dB against the 30 dB row. A cds
        bench that places its charge during rst would hide this.
      - high

@@ -499,8 +499,8 @@ def settling(corner, design, inv, c_in, c_o, c1, c2, gain):
 def reset_residual(corner, design, typical, code=15):
     """Voltage left on in when reset has been closed for 0.2 tbit after an overload bit.
     During reset, mid is held, so in sees C1 as a plain capacitance and the negative
-    capacitance is off. Small-signal inverter, so a large tia step settles faster here
-    than in the recovery bench."""
+    capacitance is off. The inverter is taken small-signal, although tia starts far from
+    its operating point."""
     fe = front_end(corner, design, typical, code)
     inv = fe["inverter"]
     headroom = corner.vdd - inv["vsw"] - 0.1
@@ -1015,8 +1015,8 @@ def report(data):
         "finger widths differ by a few percent in gm.")
     add("- The VGA is a transconductance into a resistive load with one pole. Its DC loop is not modelled, and "
         "the room at nc keeps 0.1 V for the input device and 0.1 V for its cascode.")
-    add("- The reset model is small-signal, so a large tia excursion settles faster here than in the recovery "
-        "bench, which measures the recovery row.")
+    add("- The reset model takes the inverter small-signal, although tia starts hundreds of millivolts from "
+        "its operating point. The recovery bench, not this model, measures the recovery row.")
     add("- The noise counts the inverter only. At code 15 the negative capacitance over-compensates the input "
         "capacitance, so the capacitance of equation (4) is negative and the estimate is small there. The VGA, "
         "reset and later stages are carried at their budgets.")
