@@ -1,6 +1,6 @@
 # Hand sizing report
 
-Written by sizing/firn_sizing.py from the tables in sizing/tables, at commit c7bdabe.
+Written by sizing/firn_sizing.py from the tables in sizing/tables, at commit 6060c0e.
 Figures come from the tables and the equations of the sizing code, not from a circuit simulation, except where a table says otherwise. Crossing corners are printed, not held to the rules.
 
 ## Sizes
@@ -189,7 +189,7 @@ The inverter current follows the corner. Every other block is fed from the 10 uA
 
 - Per-um device figures come from devices of two 1 um fingers in the tables. Drawn devices with other finger widths differ by a few percent in gm.
 - The VGA is a transconductance into a resistive load with one pole. Its DC loop is not modelled, and the room at nc keeps 0.1 V for the input device and 0.1 V for its cascode.
-- The reset model is small-signal, so a large tia excursion settles faster here than in the recovery bench, which measures the recovery row.
+- The reset model takes the inverter small-signal, although tia starts hundreds of millivolts from its operating point. The recovery bench, not this model, measures the recovery row.
 - The noise counts the inverter only. At code 15 the negative capacitance over-compensates the input capacitance, so the capacitance of equation (4) is negative and the estimate is small there. The VGA, reset and later stages are carried at their budgets.
 - The comparator follower level is the preamplifier collector at balance less one V_BE, with no load on the follower.
 
