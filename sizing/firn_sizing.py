@@ -2,7 +2,7 @@ import argparse
 import math
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +27,6 @@ T_FIRST_SAMPLE = 2e-9
 
 # Charges, in electrons
 NOMINAL_ONE = 1200
-CAPTURED_ONE = 975
 OVERLOAD = 5000
 LINEAR_CHECK = 1500
 
@@ -528,18 +527,13 @@ def linear_response(cap, cond, start, time):
 
 
 def choose_switch(corner, design, typical, widths=np.arange(1.0, 12.01, 0.5)):
-    """Smallest NMOS width (PMOS twice as wide) that meets the residual at this corner."""
+    """Smallest NMOS width (PMOS twice as wide) that meets the residual at this corner, or
+    the widest tried, whose residual the reset table then shows."""
     for width in widths:
-        trial = replace_design(design, switch_wn=float(width), switch_wp=float(2 * width))
+        trial = replace(design, switch_wn=float(width), switch_wp=float(2 * width))
         if reset_residual(corner, trial, typical)["residual"] <= RULES["reset_residual_max"]:
             return trial
-    return replace_design(design, switch_wn=float(widths[-1]), switch_wp=float(2 * widths[-1]))
-
-
-def replace_design(design, **changes):
-    values = dict(design.__dict__)
-    values.update(changes)
-    return Design(**values)
+    return replace(design, switch_wn=float(widths[-1]), switch_wp=float(2 * widths[-1]))
 
 
 # NOISE
@@ -659,7 +653,7 @@ BUDGET = {"TIA": 0.35e-3, "VGA and DC loop": 0.40e-3, "post-amplifier": 0.35e-3,
           "bias distribution and ibias": 0.15e-3}
 
 
-def currents(corner, design, typical):
+def currents(corner, design):
     inv = inverter(corner, design)
     return {
         "TIA": inv["current"],
@@ -748,7 +742,7 @@ def choose_front_end(tables, base):
             for wn in (2.0, 3.0, 4.0) for vga_w in (4.0, 8.0, 12.0, 16.0)
             for drop in (0.30, 0.35, 0.40) for a1_top in np.arange(1.5, 2.51, 0.1)]
     for wn, vga_w, drop, a1_top in grid:
-        design = replace_design(base, wn=wn, wp=2 * wn, vga_w=vga_w, vga_load_drop=drop, vga_a1_top=a1_top)
+        design = replace(base, wn=wn, wp=2 * wn, vga_w=vga_w, vga_load_drop=drop, vga_a1_top=a1_top)
         try:
             result = evaluate(tables, design, codes=(1, 2, 14, 15))
         except ValueError:
@@ -822,7 +816,7 @@ def build(tables):
         "noise": {c: enc_electrons(result[c][15], tables[c]) for c in names},
         "post_amp": {c: post_amp(tables[c], design, typical, r_e, result[c][15]) for c in names},
         "comparator": {c: comparator_levels(tables[c], design) for c in names},
-        "currents": {c: currents(tables[c], design, typical) for c in names},
+        "currents": {c: currents(tables[c], design) for c in names},
         "vga_segments": vga_segments(design, typical),
         "r_e": r_e, "tables": tables,
     }
@@ -836,8 +830,9 @@ def report(data):
     add("# Hand sizing report")
     add("")
     add(f"Written by sizing/firn_sizing.py from the tables in sizing/tables, at commit {commit()}.")
-    add("Figures come from the tables and the equations of the sizing code, not from a circuit "
-        "simulation, except where a table says otherwise. Crossing corners are printed, not held to the rules.")
+    add("The tables come from ngspice sweeps of the kit's devices. Every figure here is computed from them "
+        "with the equations and nodal models of the sizing code, not from a circuit simulation. Crossing corners "
+        "are printed, not held to the rules.")
     add("")
 
     add("## Sizes")

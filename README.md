@@ -21,7 +21,7 @@ Two commands do everything on a fresh machine:
 | `make` | builds every layout from its Magic Tcl source into build/gds/ |
 | `make check` | builds, runs the project's own tests (`make test`), runs the kit's KLayout LVS deck on the primitives (`make klvs`), then runs `signoff run signoff/firn.toml` |
 
-`make klvs` runs the kit's run_lvs.py on each primitive that holds devices (layout/klvs.tcl). The deck and signoff both refuse a cell with no device, so the guard ring is compared instead on the ports of Magic's extraction (layout/netcheck.tcl), which must be exactly vss and vdd on separate nets.
+`make klvs` runs the kit's run_lvs.py on each primitive that holds devices (layout/klvs.tcl). Neither the deck nor signoff can compare a cell with no device, so the guard ring is compared instead on the ports of Magic's extraction (layout/netcheck.tcl), which must be exactly vss and vdd on separate nets.
 
 `make check` is the test command, and `.ci/run` calls it after installing what it needs. Nothing in build/ is committed.
 
