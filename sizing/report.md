@@ -1,7 +1,7 @@
 # Hand sizing report
 
-Written by sizing/firn_sizing.py from the tables in sizing/tables, at commit 6060c0e.
-Figures come from the tables and the equations of the sizing code, not from a circuit simulation, except where a table says otherwise. Crossing corners are printed, not held to the rules.
+Written by sizing/firn_sizing.py from the tables in sizing/tables, at commit 2c4a026.
+The tables come from ngspice sweeps of the kit's devices. Every figure here is computed from them with the equations and nodal models of the sizing code, not from a circuit simulation. Crossing corners are printed, not held to the rules.
 
 ## Sizes
 
