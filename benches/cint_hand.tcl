@@ -24,41 +24,27 @@ foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi} {
     }
 }
 
-# SWITCH SUBSTITUTION
-# The switches that are open during integration stay in, held open by rst, and a 1 H inductor
-# across each channel holds the reset bias. Replacing them instead drops their capacitance,
-# several fF on g1 and mid, and C_int,eff at code 15 came out 29 to 43 % low. XOTG, the loop
-# amplifier's tail switch, gets one too, or the loop would not bias g2. Any other instance on
-# rst or rst_b is refused, so that a new switch is not left open.
-# Channel terminals are the first two nets of a reset_switch and d and s of an lv_device.
-set channels {reset_switch {1 2} lv_device {1 3} lv_device_pmos {1 3}}
-set switches {XRST XRG1 XSG2 XMID XOTG}
+# DIVIDER COPY
+# The divider is measured alone with its mid switch, whose capacitance adds to C2.
 set divider_nets {nc mid in vss rst rst_b vdd}
-
-set lines [split [read_text $schematic "fe_core schematic"] \n]
-set netlist {}
+set text [read_text $schematic "fe_core schematic"]
+set lines [split $text \n]
 set divider {}
-set found {}
-for {set index 0} {$index < [llength $lines]} {incr index} {
-    set line [lindex $lines $index]
-    lappend netlist $line
-    set words [regexp -all -inline {\S+} $line]
-    set name [string toupper [lindex $words 0]]
-    if {$name ni $switches && $name ne "XDIV"} {
-        if {[string match X* $name] && ("rst" in $words || "rst_b" in $words)} {
-            fail "$name is on rst or rst_b but is not one of the switches [join $switches {, }]"
-        }
-        continue
+foreach name {XDIV XMID} {
+    set found [lsearch -all -regexp $lines "(?i)^$name\\s"]
+    if {[llength $found] == 0} {
+        fail "$schematic has no $name"
     }
-    if {[string match +* [string trim [lindex $lines [expr {$index + 1}]]]]} {
-        fail "$name continues on the next line, which the substitution does not read"
-    }
-    if {$name in $found} {
+    if {[llength $found] > 1} {
         fail "$name appears twice in $schematic"
     }
-    lappend found $name
+    set index [lindex $found 0]
+    set line [lindex $lines $index]
+    if {[string match +* [string trim [lindex $lines [expr {$index + 1}]]]]} {
+        fail "$name continues on the next line, which the divider copy does not read"
+    }
     set nets {}
-    foreach word [lrange $words 1 end] {
+    foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
         if {[string first = $word] >= 0} {
             break
         }
@@ -66,49 +52,40 @@ for {set index 0} {$index < [llength $lines]} {incr index} {
     }
     set cell [lindex $nets end]
     set nets [lrange $nets 0 end-1]
-
-    # divider copy, with the mid switch whose capacitance adds to C2
     if {$name eq "XDIV" && ($cell ne "cap_divider" || $nets ne {nc mid in vss})} {
         fail "XDIV is '[printable $line]', not a cap_divider on nc, mid, in and vss"
     }
-    if {$name in {XDIV XMID}} {
-        foreach net $nets {
-            if {$net ni $divider_nets} {
-                fail "$name reaches net $net, which the divider copy does not have"
-            }
+    foreach net $nets {
+        if {$net ni $divider_nets} {
+            fail "$name reaches net $net, which the divider copy does not have"
         }
-        lappend divider $line
     }
-    if {$name eq "XDIV"} {
-        continue
-    }
+    lappend divider $line
+}
 
-    if {![dict exists $channels $cell]} {
-        fail "$name is a '[printable $cell]', whose channel terminals are not known"
+# SWITCH SUBSTITUTION
+# benches/small_signal.tcl keeps every switch that is open during integration, held open by rst,
+# and puts 1 H across its channel to hold the reset bias. Replacing the switches instead drops
+# their capacitance, several fF on g1 and mid, and C_int,eff at code 15 came out 29 to 43 % low.
+source [file join $here small_signal.tcl]
+set libraries {}
+set cells {}
+foreach path [lsort [glob -directory [file dirname $schematic] *.spice]] {
+    if {[file tail $path] ne "fe_core.spice"} {
+        lappend libraries [read_text $path "primitive schematic"]
+        lappend cells ".include $path"
     }
-    lassign [dict get $channels $cell] first second
-    lappend netlist "L[string range $name 1 end] [lindex $nets [expr {$first - 1}]] [lindex $nets [expr {$second - 1}]] 1"
 }
-foreach name [concat $switches XDIV] {
-    if {$name ni $found} {
-        fail "$schematic has no $name"
-    }
-}
+set substituted [small_signal::substitute $text -library $libraries -where $schematic]
 
 # RUN FOLDER
 if {[file exists $rundir] && [llength [glob -nocomplain -directory $rundir *]] > 0} {
     fail "run folder $rundir is not empty"
 }
 file mkdir $rundir
-set cells {}
-foreach path [lsort [glob -directory [file dirname $schematic] *.spice]] {
-    if {[file tail $path] ne "fe_core.spice"} {
-        lappend cells ".include $path"
-    }
-}
 lappend cells ".include fe_core_switched.spice" "" ".subckt divider_as_drawn $divider_nets" {*}$divider ".ends"
 write_text [file join $rundir cells.spice] "[join $cells \n]\n"
-write_text [file join $rundir fe_core_switched.spice] [join $netlist \n]
+write_text [file join $rundir fe_core_switched.spice] [dict get $substituted text]
 set init "set num_threads=1\n"
 foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi} {
     append init "osdi '[file join $osdi_dir $model]'\n"

@@ -15,9 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "schematic"
 CELLS = ("inverter", "reset_switch", "lv_device", "mirror", "lv_pair", "rppd_pair", "cap_divider", "mim_cap")
 
-# Switches open during integration, each given a 1 H inductor across its channel so the
-# bias holds at DC: the instance and the positions of its channel's two nodes
-OPEN_SWITCHES = {"XRST": (0, 1), "XRG1": (0, 1), "XSG2": (0, 1), "XMID": (0, 1), "XOTG": (0, 2)}
+# Switches open during integration that the nodal model expects the substitution
+# (benches/small_signal.tcl) to hold with a 1 H inductor across the channel
+OPEN_SWITCHES = ("XRST", "XRG1", "XSG2", "XMID", "XOTG")
+SUBSTITUTION = ROOT / "benches" / "small_signal.tcl"
 
 CORNERS = {  # MOS, resistors, MIM, temperature, vdd, MIM area scale
     "typical": ("tt", "typ", "typ", 27, 1.2, 1.0),
@@ -119,16 +120,23 @@ def write_segments(text, segments):
 
 
 def small_signal(text):
-    inductors = []
-    for name, (first, second) in OPEN_SWITCHES.items():
-        found = re.findall(rf"^{name} (.*)$", text, flags=re.M)
-        if len(found) != 1:
+    with tempfile.TemporaryDirectory(prefix="segments.") as work:
+        source, switched = Path(work) / "fe_core.spice", Path(work) / "switched.spice"
+        source.write_text(text)
+        command = ["tclsh", str(SUBSTITUTION)]
+        for cell in CELLS:
+            command += ["-library", str(SCHEMATIC / f"{cell}.spice")]
+        try:
+            result = subprocess.run(command + [str(source), str(switched)], capture_output=True, text=True,
+                                    stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise SegmentError("tclsh is not on PATH") from None
+        if result.returncode != 0 or not switched.is_file():
+            raise SegmentError(result.stderr.strip() or "the switch substitution wrote nothing")
+        text = switched.read_text()
+    for name in OPEN_SWITCHES:
+        if not re.search(rf"^L{name[1:]} \S+ \S+ 1$", text, flags=re.M):
             raise SegmentError(f"switch {name} is not in the schematic once")
-        nodes = found[0].split()
-        inductors.append(f"L{name[1:]} {nodes[first]} {nodes[second]} 1")
-    text, count = re.subn(r"^\.ends", "\n".join(inductors) + "\n.ends", text, flags=re.M)
-    if count != 1:
-        raise SegmentError("schematic/fe_core.spice holds more than one subcircuit")
     return text
 
 
