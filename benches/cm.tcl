@@ -1,0 +1,178 @@
+proc fail {message} {
+    puts stderr "cm: $message"
+    exit 1
+}
+
+source [file join [file dirname [file normalize [info script]]] small_signal.tcl]
+
+set frequency 25e6
+set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+
+# DIVIDER
+# C1 on each side and C2 are the MIM capacitors on mid with every capacitor element on mid beside
+# them (an extraction's parasitics): to nc or in it adds to that side's C1, to any other net to
+# C2. Device capacitance on mid, such as the mid switch's junctions and overlaps, is left out.
+proc divider {leaves} {
+    set groups [dict create c1_nc {} c1_in {} c2 {}]
+    set extra [dict create c1_nc 0.0 c1_in 0.0 c2 0.0]
+    foreach leaf $leaves {
+        set nets [dict get $leaf nets]
+        set mid [lsearch -exact $nets mid]
+        set capacitor [small_signal::mim $leaf]
+        if {$mid < 0 || (!$capacitor && [dict get $leaf letter] ne "c") || [llength $nets] != 2} {
+            continue
+        }
+        set other [lindex $nets [expr {1 - $mid}]]
+        if {$other eq "mid"} {
+            continue
+        }
+        set group [expr {$other eq "nc" ? "c1_nc" : ($other eq "in" ? "c1_in" : "c2")}]
+        if {$capacitor} {
+            set size {}
+            foreach key {w l} {
+                if {![dict exists $leaf values $key]} {
+                    fail "[dict get $leaf path] has no value for $key"
+                }
+                lappend size $key [dict get $leaf values $key]
+            }
+            lappend size m [expr {[dict exists $leaf values m] ? [dict get $leaf values m] : 1}]
+            dict lappend groups $group [list [dict get $leaf model] $size]
+        } else {
+            if {[dict get $leaf value] eq ""} {
+                fail "cannot read the value of capacitor [dict get $leaf path]"
+            }
+            dict set extra $group [expr {[dict get $extra $group] + [dict get $leaf value] * 1e15}]
+        }
+    }
+    foreach group {c1_nc c1_in c2} {
+        if {[llength [dict get $groups $group]] == 0} {
+            fail "the netlist has no MIM capacitor for [dict get {c1_nc {C1 between nc and mid} c1_in {C1 between in and mid} c2 {C2 from mid}} $group]"
+        }
+    }
+    return [list $groups $extra]
+}
+
+# Figures from the deck's echoed lines: input capacitance and A0, A1 per code, and the MIM
+# capacitance of each divider group.
+proc read_output {output} {
+    global codes
+    set measured [dict create]
+    set number 0
+    foreach line [split $output \n] {
+        incr number
+        set where "ngspice output line $number"
+        if {![regexp {^cm: (.*)$} [string trimright $line] -> body]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $body]
+        if {[lindex $words 0] eq "code" && [llength $words] == 10 && [lindex $words 2] eq "c_in_ff"
+                && [lindex $words 4] eq "a0" && [lindex $words 7] eq "a1"} {
+            set code [lindex $words 1]
+            if {$code ni $codes} {
+                fail "$where: '[printable $code]' is not a gain code from 0 to 15"
+            }
+            if {[dict exists $measured code $code]} {
+                fail "$where: code $code appears twice"
+            }
+            set values {}
+            foreach index {3 5 6 8 9} {
+                lappend values [small_signal::value [lindex $words $index] $where]
+            }
+            dict set measured code $code $values
+        } elseif {[lindex $words 0] eq "mim" && [llength $words] == 3 && [lindex $words 1] in {c1_nc c1_in c2}} {
+            set group [lindex $words 1]
+            if {[dict exists $measured mim $group]} {
+                fail "$where: a second $group line"
+            }
+            dict set measured mim $group [small_signal::value [lindex $words 2] $where]
+        } else {
+            fail "$where: cannot read '[printable $line]'"
+        }
+    }
+    set missing {}
+    foreach code $codes {
+        if {![dict exists $measured code $code]} {
+            lappend missing $code
+        }
+    }
+    if {[llength $missing] > 0} {
+        fail "ngspice printed no input capacitance for code [join $missing {, }]"
+    }
+    foreach group {c1_nc c1_in c2} {
+        if {![dict exists $measured mim $group]} {
+            fail "ngspice printed no $group capacitance"
+        }
+    }
+    return $measured
+}
+
+proc magnitude {re im} {
+    return [expr {hypot($re, $im)}]
+}
+
+proc degrees {re im} {
+    return [expr {atan2($im, $re) * 180 / acos(-1)}]
+}
+
+# SIMULATION
+set prepared [small_signal::prepare cm]
+set leaves [small_signal::flatten [dict get $prepared definition] fe_core]
+lassign [divider $leaves] groups extra
+
+set deck [list "FIRN cm: input capacitance of fe_core at 25 MHz at every gain code" \
+    [small_signal::frame $prepared fe_core] "" \
+    "* in is driven through 1 nF, so Re(1/v(in) - 1) times 1 nF is its capacitance." \
+    "Vdrive drive 0 DC 0 AC 1" "Cdrive drive in 1n" "" "* DIVIDER CAPACITORS ALONE"]
+set count 0
+dict for {group capacitors} $groups {
+    lappend deck "Vmim_$group mim_$group 0 DC 0 AC 1"
+    foreach capacitor $capacitors {
+        lassign $capacitor model size
+        set parameters {}
+        foreach {key value} $size {
+            lappend parameters "$key=$value"
+        }
+        lappend deck "Xmim[incr count] mim_$group 0 $model [join $parameters " "]"
+    }
+}
+lappend deck "" ".control" "let omega = 2 * pi * $frequency" "foreach code $codes" \
+    "  alterparam code = \$code" "  reset" "  ac lin 1 $frequency $frequency" \
+    "  let c_in_ff = 1e-9 * (real(v(in)) / mag(v(in))^2 - 1) * 1e15" \
+    "  let a0 = v(tia) / v(in)" "  let a1 = v(nc) / v(tia)" \
+    "  let a0_re = real(a0)" "  let a0_im = imag(a0)" "  let a1_re = real(a1)" "  let a1_im = imag(a1)" \
+    "  echo \"cm: code \$code c_in_ff \$&c_in_ff a0 \$&a0_re \$&a0_im a1 \$&a1_re \$&a1_im\"" \
+    "  if \$code = 0"
+foreach group [dict keys $groups] {
+    lappend deck "    let c_$group = mag(i(vmim_$group)) / omega * 1e15" "    echo \"cm: mim $group \$&c_$group\""
+}
+lappend deck "  end" "  destroy all" "end" ".endc" "" ".end"
+write_text [file join [dict get $prepared folder] cm.sp] "[join $deck \n]\n"
+set measured [read_output [small_signal::simulate $prepared cm.sp]]
+
+# C_M PER CODE
+# The change of input capacitance from code 0 is C_eq A0 A1; less the shunt C_sh it is |C_M|,
+# equation (5) of the paper.
+foreach group {c1_nc c1_in c2} {
+    set $group [expr {[dict get $measured mim $group] + [dict get $extra $group]}]
+}
+set c_sh [expr {$c1_in * ($c1_nc + $c2) / ($c1_nc + $c1_in + $c2)}]
+set c_eq [expr {$c1_nc * $c1_in / ($c1_nc + $c1_in + $c2)}]
+set c_in0 [lindex [dict get $measured code 0] 0]
+set table [list "# code c_in_ff change_ff c_m_ff c_sh_ff a0_mag a0_deg a1_mag a1_deg" \
+    "# C1 [format %.6g $c1_nc] fF at nc, [format %.6g $c1_in] fF at in, C2 [format %.6g $c2] fF, C_eq [format %.6g $c_eq] fF"]
+foreach code $codes {
+    lassign [dict get $measured code $code] c_in a0_re a0_im a1_re a1_im
+    set change [expr {$c_in0 - $c_in}]
+    set c_m [expr {$code == 0 ? 0.0 : $change - $c_sh}]
+    dict set measured c_m $code $c_m
+    lappend table [format "%d %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g" $code $c_in $change $c_m $c_sh \
+        [magnitude $a0_re $a0_im] [degrees $a0_re $a0_im] [magnitude $a1_re $a1_im] [degrees $a1_re $a1_im]]
+    if {$code > 0} {
+        puts "cm: code $code |C_M| [format %.6g $c_m] fF"
+    }
+}
+write_text [file join [dict get $prepared folder] cm_codes.txt] "[join $table \n]\n"
+
+puts "cm: C_sh [format %.6g $c_sh] fF, C_eq [format %.6g $c_eq] fF"
+puts "c_m_lowest_ff = [format %.6g [dict get $measured c_m 1]]"
+puts "c_m_highest_ff = [format %.6g [dict get $measured c_m 15]]"
