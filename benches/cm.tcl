@@ -16,10 +16,13 @@ proc divider {leaves} {
     set groups [dict create c1_nc {} c1_in {} c2 {}]
     set extra [dict create c1_nc 0.0 c1_in 0.0 c2 0.0]
     foreach leaf $leaves {
-        set nets [dict get $leaf nets]
-        set mid [lsearch -exact $nets mid]
         set capacitor [small_signal::mim $leaf]
-        if {$mid < 0 || (!$capacitor && [dict get $leaf letter] ne "c") || [llength $nets] != 2} {
+        if {!$capacitor && [dict get $leaf letter] ne "c"} {
+            continue
+        }
+        set nets [lrange [dict get $leaf nets] 0 1]
+        set mid [lsearch -exact $nets mid]
+        if {$mid < 0} {
             continue
         }
         set other [lindex $nets [expr {1 - $mid}]]

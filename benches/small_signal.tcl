@@ -1,6 +1,4 @@
-# Switch substitution of the small-signal benches and the frame of their decks. A script that
-# sources this file defines fail first; run on its own it is the command line of the substitution:
-#   tclsh benches/small_signal.tcl ?-cell fe_core? ?-inductance 1? ?-split? ?-library FILE ...? INPUT OUTPUT
+# Switch substitution and deck frame of the small-signal benches. Each script defines its own fail.
 
 source [file join [file dirname [file normalize [info script]]] .. layout lib script.tcl]
 
@@ -663,7 +661,10 @@ proc small_signal::frame {prepared cell} {
         }
         lappend nets [expr {$port eq "vss" ? 0 : $port}]
     }
-    set lines [list ".include [dict get $prepared header]" ".include [dict get $prepared cells]" "" \
+    # 1 TOhm from every node to ground lets the operating point converge at fast, where gmin and
+    # source stepping both failed at code 14; it is under 1e-5 of any node's admittance at 25 MHz.
+    set lines [list ".include [dict get $prepared header]" ".include [dict get $prepared cells]" \
+        ".option rshunt=1e12" "" \
         "* SUPPLY, BIAS AND PHASES" \
         "* rst stays low as during integration; the inductors hold the reset bias." \
         "Vdd vdd 0 {vdd}" "Ibias vdd ibias 10u" "Vrst rst 0 0" "Vrst_b rst_b 0 {vdd}" "" \
