@@ -52,11 +52,13 @@ the divider shunt ``C_sh = C1 (C1 + C2) / (2 C1 + C2)``.
        on rst, restore or clamp) is replaced by a large noiseless inductor
        across its channel. The reset-time bias then holds at DC while the
        switch is open at the analysis frequencies.
-     - A test that each figure moves by less than 1 % when the inductance is
-       raised ten times, and the degeneration_widened fault.
-       ``plan:test:switch_substitution``, ``plan:test:inductor_sensitivity``,
-       ``plan:bench:cm``, ``plan:bench:loop``, ``plan:bench:noise``,
-       ``plan:fault:degeneration_widened``
+     - The substitution in benches/small_signal.tcl, used by the cm and
+       loop benches (and by sizing/segments.py), with its tests in
+       tests/test_substitution.py. tests/test_cm_loop.py checks that each
+       small-signal figure moves by less than 1 % when the inductance is
+       raised ten times. Still open: the noise bench and the
+       degeneration_widened fault.
+       ``plan:bench:noise``, ``plan:fault:degeneration_widened``
    * - R2
      - The cm bench measured equation (5) plus the divider shunt. At code 0,
        ``nc`` is at AC ground and the divider loads ``in`` with
@@ -68,9 +70,10 @@ the divider shunt ``C_sh = C1 (C1 + C2) / (2 C1 + C2)``.
      - C_M is defined as equation (5). The cm bench subtracts the shunt
        computed from the extracted C1 and C2, the hand sizing computes the
        same quantity, and the lowest code is sized on that definition.
-     - cm bench compared with equation (5) from measured A0 and A1, as a
-       hand check.
-       ``plan:bench:cm``, ``plan:sizing:hand_sizing``
+     - The cm bench (benches/cm.tcl) subtracts C_sh computed from the MIM
+       devices of the netlist it runs on. tests/test_cm_loop.py compares its
+       figure at code 15 and typical with equation (5) from the A0 and A1 of
+       the same run, within 15 %.
    * - R3
      - No window between c_m_high and loop_gain at the top code.
        ``T = C_eq |A0| A1 / C_total``, and C_eq moves by 10 % with the MIM
@@ -84,9 +87,11 @@ the divider shunt ``C_sh = C1 (C1 + C2) / (2 C1 + C2)``.
        the MIM corner and C_sh counted. C_total is raised to about 200 fF,
        mostly by the Miller term. A1 is a ratio of like resistors, so T
        follows C_eq / C_int rather than A0.
-     - loop and cm benches at every locked corner, the window in the hand
-       sizing report, and the crossings study.
-       ``plan:bench:loop``, ``plan:bench:cm``, ``plan:sizing:hand_sizing``,
+     - The loop and cm benches (benches/loop.tcl, benches/cm.tcl) at every
+       locked corner on the schematic, through signoff's loop_gain, c_m_low
+       and c_m_high rows (doc/fe_core.md), the loop against
+       C_eq abs(A0) A1 / C_total at typical in tests/test_cm_loop.py, and the
+       window in the hand sizing report. Still open: the crossings study.
        ``plan:study:crossings``
    * - R4
      - A nominal one overdrives ``nc`` and the post-amplifier. The swing at
@@ -106,7 +111,7 @@ the divider shunt ``C_sh = C1 (C1 + C2) / (2 C1 + C2)``.
      - A test that halving each probe charge moves its figure by less than
        2 %, and bit_errors at every corner and under mismatch.
        ``plan:test:probe_charge``, the cint bench, ``plan:bench:noise``, ``plan:bench:cds``,
-       ``plan:bench:prbs``, ``plan:sizing:hand_sizing``
+       ``plan:bench:prbs``, and the swing table of sizing/report.md
    * - R5
      - The post-amplifier restore opened with the TIA reset. The npn pair
        then saw the reset kT/C (about 100 electrons rms), the pedestal
@@ -131,8 +136,10 @@ the divider shunt ``C_sh = C1 (C1 + C2) / (2 C1 + C2)``.
        capacitor during integration. Data does not enter the loop, and its
        own injection lands before the first sample. After resetn the
        controller holds rst for 16 bits while the loop settles.
-     - cds and recovery benches, and the prbs bench with runs of seven ones.
-       ``plan:bench:cds``, ``plan:bench:recovery``, ``plan:bench:prbs``
+     - The recovery bench (benches/recovery.sp) at every locked corner on
+       the schematic; still open: the cds bench, and the prbs bench with runs
+       of seven ones.
+       ``plan:bench:cds``, ``plan:bench:prbs``
    * - R7
      - npn collector-emitter voltage at the fast corner. With the bases
        restored to 1.0 V, a V_BE of 0.87 V at ff and -40 C puts the emitters
@@ -174,9 +181,13 @@ the divider shunt ``C_sh = C1 (C1 + C2) / (2 C1 + C2)``.
        half-size dummies are sized at ss, -40 C, 1.08 V. The injection of the
        larger switch is budgeted at the fast corner against the pedestal
        row.
-     - recovery bench at every locked corner, and at ss, -40 C, 1.08 V in
-       the crossings study.
-       ``plan:bench:recovery``, ``plan:study:crossings``
+     - The recovery bench (benches/recovery.sp, benches/recovery.tcl) at
+       every locked corner on the schematic, through signoff's recovery and
+       pedestal rows, and its tests in tests/test_recovery.py. The 1 ns reset
+       case against the sizing's reset model misses
+       (``miss:recovery_reset_model``). Still open: ss, -40 C, 1.08 V in the
+       crossings study.
+       ``plan:study:crossings``
    * - R10
      - CI time is tight. 14 PRBS runs of about 3 core-minutes each (1.3 ms
        per Newton iteration for 200 PSP devices) plus DRC, LVS and extraction
@@ -303,8 +314,8 @@ fixes as well.
        segment values are sized for equal C_M steps. The fe_core schematic
        holds the rule, with steps of 7.6 to 8.3 fF at the locked corners.
      - C_M steps of the schematic in doc/fe_core.md (sizing/segments.py),
-       and the cm bench at every code and locked corner.
-       ``plan:bench:cm``
+       and the cm bench (benches/cm.tcl), which writes every code's
+       abs(C_M) into its run folder at each locked corner.
 
 Review of the changed plan
 --------------------------
@@ -384,9 +395,8 @@ and every row stand as they were.
      - The controller decodes the code into 15 thermometer lines, and each
        line switches one degeneration segment. The fe_core schematic sizes
        the segments for equal C_M steps at typical (sizing/segments.py).
-     - cm bench at every code and locked corner; the C_M steps of the
-       schematic in doc/fe_core.md.
-       ``plan:bench:cm``
+     - The cm bench (benches/cm.tcl) at every code and locked corner; the
+       C_M steps of the schematic in doc/fe_core.md.
 
 The same reviewer found that the CDS clamp's own kT/C is not removed, since
 its opening is the first sample. The plan now says so, and the noise bench
@@ -426,8 +436,8 @@ own runs (97.7 fF at fast); the others were not run again in their old form.
      - The amplifier now runs on about 60 nA, and both its tail and its
        output are cut outside rst. It cannot move g2 by more than about a
        millivolt per bit, and it sees nothing between resets.
-     - recovery bench at every code and locked corner.
-       ``plan:bench:recovery``
+     - The recovery bench (benches/recovery.sp) at every code and locked
+       corner on the schematic: 0.37 to 0.48 mV (doc/fe_core.md).
    * - F2
      - abs(C_M) at code 15 read 96.8 fF at fast against the 100 fF row. The
        segments had been sized on a small-signal copy that replaced the open
@@ -438,8 +448,8 @@ own runs (97.7 fF at fast); the others were not run again in their old form.
        the channel. The divider went from k = 2 to k = 1, which raises C_eq
        by a third, and the segments were sized again: abs(C_M) at code 15 is
        115 fF at fast.
-     - cm bench at every code and locked corner.
-       ``plan:bench:cm``
+     - The cm bench (benches/cm.tcl) at every code and locked corner on
+       the schematic: 114.9 fF at code 15 at fast (doc/fe_core.md).
    * - F3
      - The VGA tails were enabled through an NMOS pass from pb whose gate
        sat at vdd, in weak inversion. After code 0 or a supply ramp the tails

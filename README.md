@@ -60,8 +60,10 @@ The hand sizing now models the fe_core schematic. Its degeneration segments are 
 
 The fe_core benches are signoff decks declared in signoff/firn.toml: benches/cint.sp (C_int,eff at every code) and benches/settle.sp (the part of a charge step still missing at `nc` at the first sample), each with a Tcl script that turns the samples in run.log into figures. `signoff sim signoff/firn.toml cint settle --schematic --corner CORNER` runs them on the schematic. benches/cint_hand.tcl is the hand check of equation (2) that tests/test_benches.py runs.
 
+benches/recovery.sp (an overload bit then a dark bit, against two dark bits, at every code) is a signoff deck too, with benches/recovery.tcl. cm and loop are command benches (benches/cm.tcl, benches/loop.tcl): benches/small_signal.tcl copies signoff's netlist, puts a large inductor across the channel of every switch that is open during integration, and for loop splits `nc` at the C1 terminal. `signoff sim signoff/firn.toml cm loop recovery --schematic --corner CORNER` runs the three; tests/test_substitution.py, tests/test_cm_loop.py and tests/test_recovery.py test them.
+
 A primitive is drawn by `firn::CELL name value ...`, and `make` builds its default instance into build/gds/CELL.gds. A Magic error, a Tcl error or a missing output fails the target. Overrides for a single run go in `FIRN_PARAMS`, for example `FIRN_PARAMS="wn 4 wp 8"`.
 
 ## Status
 
-Nine primitives are drawn: the inverter, the reset switch, the guard ring, lv_device, mirror, lv_pair, cap_divider, mim_cap and rppd_pair (doc/primitives.md gives their ports, parameters and measured figures). The fe_core schematic is written and meets the C_int,eff row on the schematic at every locked corner; its layout is not drawn, and its settling misses the plan's rule (doc/fe_core.md). Everything else of the specification, and every sizing rule the report shows missed, is on signoff/pending.
+Nine primitives are drawn: the inverter, the reset switch, the guard ring, lv_device, mirror, lv_pair, cap_divider, mim_cap and rppd_pair (doc/primitives.md gives their ports, parameters and measured figures). The fe_core schematic is written and meets the C_int,eff, loop_gain, c_m_low, c_m_high and recovery rows on the schematic at every locked corner; its layout is not drawn, and its settling misses the plan's rule (doc/fe_core.md). Everything else of the specification, and every sizing rule the report shows missed, is on signoff/pending.
