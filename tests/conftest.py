@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -48,3 +49,20 @@ def refuse_drawing(cell, params, message, workdir):
     assert result.returncode != 0
     assert f"{cell}: {message}" in result.stderr
     assert not gds.exists()
+
+
+def figures(result):
+    """The NAME = VALUE lines of a bench script that passed."""
+    assert result.returncode == 0, result.stderr
+    return dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+
+
+def assert_refused(result, bench, words):
+    """A bench script that failed with one line naming the bench and holding the words, and
+    printed no figure."""
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith(f"{bench}: "), lines[0]
+    assert words in lines[0], lines[0]
+    assert " = " not in result.stdout

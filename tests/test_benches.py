@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, assert_refused, figures
 
 CASES = ROOT / "tests" / "cases"
 CONFIG = "signoff/firn.toml"
@@ -25,20 +25,6 @@ def run_post(bench, folder):
 def post_on_case(bench, case, tmp_path):
     shutil.copyfile(CASES / f"bench_{case}.log", tmp_path / "run.log")
     return run_post(bench, tmp_path)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-
-
-def assert_refused(result, bench, words):
-    assert result.returncode != 0
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith(f"{bench}: "), lines[0]
-    assert words in lines[0], lines[0]
-    assert " = " not in result.stdout
 
 
 # CINT POST

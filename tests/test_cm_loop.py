@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, assert_refused, figures
 
 CASES = ROOT / "tests" / "cases"
 CONFIG = "signoff/firn.toml"
@@ -62,20 +62,6 @@ def cm_on_case(case, tmp_path):
 def loop_on_case(case, tmp_path):
     script = f"cp '{CASES / case}' loop.data\necho 'No. of Data Rows : 6'\n"
     return run_bench("loop", tmp_path, bin_dir=stand_in_ngspice(tmp_path, script))
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-
-
-def assert_refused(result, bench, words):
-    assert result.returncode != 0
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith(f"{bench}: "), lines[0]
-    assert words in lines[0], lines[0]
-    assert " = " not in result.stdout
 
 
 # CM MEASUREMENT

@@ -7,7 +7,8 @@ from dataclasses import replace
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, figures
+from conftest import assert_refused as assert_bench_refused
 
 sys.path.insert(0, str(ROOT / "sizing"))
 import device_tables  # noqa: E402
@@ -31,18 +32,8 @@ def post_on_case(case, tmp_path):
     return run_post(tmp_path)
 
 
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-
-
 def assert_refused(result, words):
-    assert result.returncode != 0
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("recovery: "), lines[0]
-    assert words in lines[0], lines[0]
-    assert " = " not in result.stdout
+    assert_bench_refused(result, "recovery", words)
 
 
 # KNOWN VALUES
