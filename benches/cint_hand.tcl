@@ -107,21 +107,15 @@ foreach line [split $output \n] {
 }
 
 # READING
-proc value {word where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]} {
-        fail "$where: '[printable $word]' is not a number"
-    }
-    return [expr {double($word)}]
-}
 set figures [dict create]
 foreach line [split $output \n] {
     if {[regexp {^hand: code (0|15) c_in_ff (\S+) a0 (\S+) (\S+) a1 (\S+) (\S+)$} $line -> code c_in a0 a0_deg a1 a1_deg]} {
         foreach quantity {c_in a0 a0_deg a1 a1_deg} {
-            dict set figures $quantity$code [value [set $quantity] "code $code $quantity"]
+            dict set figures $quantity$code [output_number [set $quantity] "code $code $quantity"]
         }
     } elseif {[regexp {^hand: divider c1_ff (\S+) c_mid_ff (\S+)$} $line -> c1 c_mid]} {
-        dict set figures c1 [value $c1 "divider C1"]
-        dict set figures c_mid [value $c_mid "divider mid"]
+        dict set figures c1 [output_number $c1 "divider C1"]
+        dict set figures c_mid [output_number $c_mid "divider mid"]
     } elseif {[string match hand:* $line]} {
         fail "cannot read '[printable $line]'"
     }

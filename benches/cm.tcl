@@ -79,7 +79,7 @@ proc read_output {output} {
             }
             set values {}
             foreach index {3 5 6 8 9} {
-                lappend values [small_signal::value [lindex $words $index] $where]
+                lappend values [output_number [lindex $words $index] $where]
             }
             dict set measured code $code $values
         } elseif {[lindex $words 0] eq "mim" && [llength $words] == 3 && [lindex $words 1] in {c1_nc c1_in c2}} {
@@ -87,7 +87,7 @@ proc read_output {output} {
             if {[dict exists $measured mim $group]} {
                 fail "$where: a second $group line"
             }
-            dict set measured mim $group [small_signal::value [lindex $words 2] $where]
+            dict set measured mim $group [output_number [lindex $words 2] $where]
         } else {
             fail "$where: cannot read '[printable $line]'"
         }

@@ -61,7 +61,7 @@ proc read_data {path} {
         }
         set values {}
         foreach word $words {
-            lappend values [small_signal::value $word $where]
+            lappend values [output_number $word $where]
         }
         lassign $values frequency v_re v_im i_re i_im code code_im injection injection_im
         if {$code != round($code) || int($code) ni $codes || $code_im != 0} {

@@ -5,21 +5,13 @@ source [file join [file dirname [info script]] .. layout lib script.tcl]
 set elementary_charge 1.602176634e-19
 set gain_codes {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
-proc sample_value {word where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
-            || [catch {expr {double($word)}} value] || abs($value) > 1e300} {
-        fail "$where: '[printable $word]' is not a number"
-    }
-    return $value
-}
-
 proc sample_values {words count where} {
     if {[llength $words] != $count} {
         fail "$where: [llength $words] values where $count are expected"
     }
     set values {}
     foreach word $words {
-        lappend values [sample_value $word $where]
+        lappend values [output_number $word $where]
     }
     return $values
 }

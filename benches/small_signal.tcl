@@ -701,14 +701,6 @@ proc small_signal::simulate {prepared deck} {
     return $output
 }
 
-proc small_signal::value {word where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
-            || [catch {expr {double($word)}} value] || abs($value) > 1e300} {
-        fail "$where: '[printable $word]' is not a number"
-    }
-    return $value
-}
-
 # COMMAND LINE
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

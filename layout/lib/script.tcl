@@ -22,3 +22,14 @@ proc write_text {path text} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# A number that ngspice or a bench printed, as a double; anything else, or a figure past
+# 1e300, fails naming where it stands.
+proc output_number {word where} {
+    # scan, because expr takes a leading zero for octal
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
+            || [scan $word %g value] != 1 || abs($value) > 1e300} {
+        fail "$where: '[printable $word]' is not a number"
+    }
+    return $value
+}
