@@ -1,14 +1,13 @@
 # Switch substitution and deck frame of the small-signal benches. Each script defines its own fail.
 
 source [file join [file dirname [file normalize [info script]]] .. layout lib script.tcl]
+source [file join [file dirname [file normalize [info script]]] .. layout lib spice.tcl]
 
 namespace eval small_signal {
     variable phases {rst restore clamp}
     variable passives {cap_cmim cap_rfcmim rppd rsil rhigh}
     variable mims {cap_cmim cap_rfcmim}
     variable node_counts {c 2 r 2 l 2 v 2 i 2 b 2 d 2 e 4 g 4 f 2 h 2 q 3 j 3 s 4 w 2 t 4}
-    variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    variable functions {sqrt abs min max pow exp log log10 sin cos tan atan floor ceil round int double}
     variable split_net nc
     variable split_side nc_c1
 }
@@ -173,20 +172,11 @@ proc small_signal::read_netlist {text where} {
 
 # PARAMETERS
 
-proc small_signal::number {word} {
-    variable scales
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?[a-z]*$} \
-            $word -> mantissa suffix]} {
-        return ""
-    }
-    set scale [expr {$suffix eq "" ? 1.0 : [dict get $scales [string tolower $suffix]]}]
-    return [expr {double($mantissa) * $scale}]
-}
-
-# Value of a parameter word in a scope of evaluated parameters; an error when it has none.
+# Value of a parameter word in a scope of evaluated parameters; an error when it has none. A
+# word that is no number and no name is read as an expression by layout/lib/spice.tcl, whether
+# braced, quoted or bare.
 proc small_signal::evaluate {word scope} {
-    variable functions
-    set plain [number $word]
+    set plain [spice::number $word]
     if {$plain ne ""} {
         return $plain
     }
@@ -195,33 +185,7 @@ proc small_signal::evaluate {word scope} {
     } elseif {[dict exists $scope [string tolower $word]]} {
         return [dict get $scope [string tolower $word]]
     }
-    set expression ""
-    set rest $word
-    while {$rest ne ""} {
-        if {[regexp -nocase {^([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?(meg|mil|[tgkmunpfa])?[a-z]*} $rest token]} {
-            append expression [number $token]
-        } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_]*} $rest token]} {
-            set key [string tolower $token]
-            if {$key in $functions && [regexp "^${token}\\s*\\(" $rest]} {
-                append expression $key
-            } elseif {[dict exists $scope $key]} {
-                append expression [dict get $scope $key]
-            } else {
-                error "'$token' has no value"
-            }
-        } else {
-            set token [string index $rest 0]
-            if {$token in {\[ \] \$ \\ \"}} {
-                error "'$token' cannot stand in an expression"
-            }
-            append expression $token
-        }
-        set rest [string range $rest [string length $token] end]
-    }
-    if {[catch {expr "double($expression)"} value] || ![string is double -strict $value]} {
-        error "'$word' is no expression of numbers"
-    }
-    return $value
+    return [spice::evaluate "{$word}" $scope]
 }
 
 proc small_signal::scope {defaults overrides outer} {
@@ -485,7 +449,7 @@ proc small_signal::substitute {text args} {
     set cell [string tolower [dict get $options -cell]]
     set where [dict get $options -where]
     set inductance [dict get $options -inductance]
-    if {[number $inductance] eq "" || [number $inductance] <= 0} {
+    if {[spice::number $inductance] eq "" || [spice::number $inductance] <= 0} {
         fail "inductance '[printable $inductance]' is not a positive number"
     }
     if {[string trim $text] eq ""} {

@@ -12,7 +12,6 @@ set counts {ng 1 m 1 b 0}  ;# whole-number parameters and their least value
 set number_pattern {^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?(meg|[tgkmunpf])?$}
 set name_pattern {^[[:alpha:]_][[:alnum:]_]*$}
 set net_pattern {^[][[:alnum:]_!#.:<>/-]+$}
-set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
 proc fail {reason} {
     global cell
@@ -21,133 +20,7 @@ proc fail {reason} {
 }
 
 source [file join [file dirname [file normalize [info script]]] lib script.tcl]
-
-# NUMBERS
-
-proc spice_number {word} {
-    global scales
-    regexp -nocase {^([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $word -> mantissa suffix
-    # scan, because expr takes a leading zero for octal
-    scan $mantissa %g value
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return [expr {double($value)}]
-}
-
-# EXPRESSIONS
-# A {} value is read by a parser of its own rather than by expr, so only
-# numbers, parameter names, + - * / and parentheses get through, and a
-# division by zero is refused where expr would give Inf.
-
-namespace eval expression {
-    variable text ""
-    variable tokens {}
-    variable next 0
-}
-
-proc expression::evaluate {braced params} {
-    variable text $braced
-    variable tokens {}
-    variable next 0
-    set rest [string range $braced 1 end-1]
-    while {[set rest [string trimleft $rest]] ne ""} {
-        if {[regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?(?:meg|[tgkmunpf])?)(?![[:alnum:]_.])(.*)$} \
-                $rest -> word rest]} {
-            lappend tokens [list number [spice_number $word] $word]
-        } elseif {[regexp {^([[:alpha:]_][[:alnum:]_]*)(.*)$} $rest -> word rest]} {
-            set key [string tolower $word]
-            if {![dict exists $params $key]} {
-                error "unknown parameter '[printable $word]' in [printable $text]"
-            }
-            lappend tokens [list number [dict get $params $key] $word]
-        } elseif {[regexp {^([-+*/()])(.*)$} $rest -> word rest]} {
-            lappend tokens [list operator $word $word]
-        } else {
-            expression::garbled "cannot read '[printable $rest]'"
-        }
-    }
-    set value [expression::sum]
-    if {$next < [llength $tokens]} {
-        expression::garbled "'[lindex $tokens $next 2]' after a complete expression"
-    }
-    if {![string is double -strict $value] || [string match -nocase *inf* $value]
-            || [string match -nocase *nan* $value]} {
-        expression::garbled "the result is not a finite number"
-    }
-    return $value
-}
-
-proc expression::garbled {reason} {
-    variable text
-    error "cannot evaluate [printable $text]: $reason"
-}
-
-proc expression::take {} {
-    variable tokens
-    variable next
-    set token [lindex $tokens $next]
-    incr next
-    return $token
-}
-
-proc expression::ahead {operators} {
-    variable tokens
-    variable next
-    lassign [lindex $tokens $next] kind word
-    return [expr {$kind eq "operator" && $word in $operators}]
-}
-
-proc expression::sum {} {
-    set value [expression::product]
-    while {[expression::ahead {+ -}]} {
-        set operator [lindex [expression::take] 1]
-        set right [expression::product]
-        set value [expr {$operator eq "+" ? $value + $right : $value - $right}]
-    }
-    return $value
-}
-
-proc expression::product {} {
-    variable text
-    set value [expression::factor]
-    while {[expression::ahead {* /}]} {
-        set operator [lindex [expression::take] 1]
-        set right [expression::factor]
-        if {$operator eq "*"} {
-            set value [expr {$value * $right}]
-        } elseif {$right == 0} {
-            error "division by zero in [printable $text]"
-        } else {
-            set value [expr {$value / $right}]
-        }
-    }
-    return $value
-}
-
-proc expression::factor {} {
-    lassign [expression::take] kind word
-    if {$kind eq "number"} {
-        return $word
-    }
-    if {$kind eq ""} {
-        expression::garbled "an operand is missing at the end"
-    }
-    if {$word eq "("} {
-        set value [expression::sum]
-        if {[lindex [expression::take] 1] ne ")"} {
-            expression::garbled "a ')' is missing"
-        }
-        return $value
-    }
-    if {$word eq "-"} {
-        return [expr {-[expression::factor]}]
-    }
-    if {$word eq "+"} {
-        return [expression::factor]
-    }
-    expression::garbled "an operand is missing before '$word'"
-}
+source [file join [file dirname [file normalize [info script]]] lib spice.tcl]
 
 # SCHEMATIC
 
@@ -200,7 +73,7 @@ proc subckt_params {words where} {
         if {![regexp -nocase $number_pattern $value]} {
             fail "$where: default of parameter $key is not a number: '[printable $value]'"
         }
-        dict set params $key [spice_number $value]
+        dict set params $key [spice::number $value]
     }
     return $params
 }
@@ -212,9 +85,9 @@ proc device_value {word params where} {
     regexp {^([^=]+)=(.+)$} $word -> key value
     set key [string tolower $key]
     if {[regexp -nocase $number_pattern $value]} {
-        set number [spice_number $value]
+        set number [spice::number $value]
     } elseif {[regexp {^\{[^{}]*\}$} $value]} {
-        if {[catch {expression::evaluate $value $params} number]} {
+        if {[catch {spice::evaluate $value $params} number]} {
             fail "$where: $number"
         }
         set value [format %.12g $number]
