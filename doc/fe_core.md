@@ -12,7 +12,7 @@ The VGA is a PMOS pair (W 16 um, L 0.13 um) with 30 uA in each tail, PMOS cascod
 
 `nc` is driven by a PMOS source follower from the side-1 load node (review finding C1), with its well on its own source so that it has no body effect. The load node then sees only the follower's gate, the cascode's drain and the loop amplifier's gate.
 
-The DC loop balances the two load nodes. Its amplifier runs on about 60 nA, and both its tail and its output switch are closed only during rst, so it sees nothing of a bit and no bit can move the pair's second gate (g2) by more than about a millivolt. g2 holds on a 20-unit mim_cap tied to vb, so it starts near its level at power-up. The loop removes the offsets of the pair, loads and tails, and leaves `nc` one follower V_GS above the balanced load node. That is the room `nc` needs to fall during a one.
+The DC loop balances the two load nodes. Its amplifier runs on about 60 nA, and both its tail and its output switch are closed only during rst, so it sees nothing of a bit. The recovery bench (below), whose dark bit follows a 5,000-electron bit, reads at most 0.48 mV at `tia` 2 ns after reset opens. g2 holds on a 20-unit mim_cap tied to vb, so it starts near its level at power-up. The loop removes the offsets of the pair, loads and tails, and leaves `nc` one follower V_GS above the balanced load node. That is the room `nc` needs to fall during a one.
 
 The 10 uA at `ibias` sets pb for the follower and the loop amplifier. The tails have their own PMOS diode (pbt), fed by an NMOS leg of the bias through the enable switch. nc_en low opens that leg and pulls pbt to vdd, which turns the tails off for code 0.
 
@@ -79,7 +79,7 @@ Hand checks at typical (tests/test_cm_loop.py, tests/test_recovery.py, run by `m
 
 - cm at code 15 against equation (5) of the reference paper (Highly-Sensitive Integrating Optical Receiver With Large PIN Photodiode, section II), from A0 and A1 of the same run and C1 and C2 from the kit's MIM figures: within 15 %. In the typical run above, A0 A1 is 24.5, which gives 135.6 fF against the bench's 123.8 fF.
 - loop's T at code 15 and 25 MHz against C_eq |A0| A1 / C_total, with C_total the input capacitance at code 0: within 15 %.
-- recovery with rst shortened to 1 ns at slow against the sizing's reset model (the residual on `in` times the inverter's gain): the bench reads 96.8 mV at code 15 and the model 23.0 mV, a ratio of 4.2 against the factor of 2 asked. `in` is 1.5 mV off when reset opens, but `nc` is still 46 mV off, and its recovery reaches `tia` through the divider, which the model leaves out. The case stays in as a strict xfail and is listed as miss:recovery_reset_model. At the default reset the recovery is below 0.5 mV, so it is not the reset switch that sets it there.
+- recovery with rst shortened to 1 ns at slow against the sizing's reset model (the residual on `in` times the inverter's gain): the bench reads 96.8 mV at code 15 and the model 23.0 mV, a ratio of 4.2 against the factor of 2 asked. In that test's run `in` is 1.5 mV off when reset opens, but `nc` is still 46 mV off; we take it that `nc`'s recovery reaches `tia` through the divider, which the model leaves out, but no run has separated the two. The case stays in as a strict xfail and is listed as miss:recovery_reset_model. At the default reset the recovery is below 0.5 mV. No run with a smaller reset switch was made, so how much of that the switch sets is not known.
 
 ## TIA settling
 
