@@ -20,6 +20,8 @@ TYPICAL_HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
 """
 SENSITIVITY_MAX = 0.01
 HAND_TOLERANCE = 0.15
+EQUATION_5_TOLERANCE = 0.05
+MID_AGREEMENT = 0.01
 MIM_AREA = 1.5        # fF/um2 at typical, cornerCAP.lib
 MIM_PERIMETER = 0.04  # fF/um, cmim_core's CJSW
 
@@ -55,8 +57,24 @@ def run_bench(bench, folder, netlist=None, bin_dir=None, header=TYPICAL_HEADER, 
                           capture_output=True, text=True, timeout=600)
 
 
-def cm_on_case(case, tmp_path):
-    return run_bench("cm", tmp_path, bin_dir=stand_in_ngspice(tmp_path, f"cat '{CASES / case}'\n"))
+def cm_on_case(case, tmp_path, netlist=None):
+    return run_bench("cm", tmp_path, netlist=netlist, bin_dir=stand_in_ngspice(tmp_path, f"cat '{CASES / case}'\n"))
+
+
+def edited_netlist(folder, old, new):
+    """Every schematic in one file, with one piece of fe_core's text replaced."""
+    path = schematic_netlist(folder)
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def spice_value(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", word.lower())
+    assert match, f"'{word}' is not a SPICE number"
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
 def loop_on_case(case, tmp_path):
@@ -67,13 +85,19 @@ def loop_on_case(case, tmp_path):
 # CM MEASUREMENT
 
 def test_cm_known_values(tmp_path):
-    # C1 = C2 = 18 fF, so C_sh = 12 fF; |C_M| is 7.5 fF at code 1 and 123 fF at code 15
+    # C1 = 18 fF; C2 = 18 fF is 14 fF of MIM and 4 fF of the mid switch's four devices on mid,
+    # so C_sh = 12 fF; |C_M| is 7.5 fF at code 1 and 123 fF at code 15
     result = figures(cm_on_case("cm_known.out", tmp_path))
     assert result == {"c_m_lowest_ff": "7.5", "c_m_highest_ff": "123"}
     table = np.loadtxt(tmp_path / "run" / "cm_codes.txt")
     assert table[:, 0].tolist() == list(range(16))
     assert table[1:, 3] == pytest.approx([7.5 + 8.25 * (k - 1) for k in range(1, 16)], abs=1e-9)
     assert np.all(table[:, 4] == 12)
+    header = (tmp_path / "run" / "cm_codes.txt").read_text().splitlines()[1:4]
+    assert header == [
+        "# C1 18 fF at nc, 18 fF at in, C2 18 fF, C_eq 6 fF",
+        "# C2 parts: MIM 14 fF, capacitor elements 0 fF, devices 4 fF",
+        "# devices on mid: XMID.XMN 1.5 fF, XMID.XMP 1.25 fF, XMID.XDNA 0.75 fF, XMID.XDPA 0.5 fF"]
 
 
 def test_cm_picks_codes_by_number_not_by_order(tmp_path):
@@ -99,15 +123,62 @@ def test_cm_deck_sizes_the_divider_from_the_instance_parameters(tmp_path):
         assert f"\nXmim{index} mim_{group} 0 cap_cmim w=2.4e-6 l=2.4e-6 m=2.0\n" in deck
 
 
+def test_cm_deck_measures_each_device_on_mid(tmp_path):
+    # XMID's switch pair and its dummies on the mid side; the dummies on vss stay out
+    figures(cm_on_case("cm_known.out", tmp_path))
+    deck = (tmp_path / "run" / "cm.sp").read_text()
+    copies = [
+        "Xmid_device1 mid_device1 rst 0 0 sg13_lv_nmos w=1e-6 l=1.3e-7 ng=2.0",
+        "Xmid_device2 mid_device2 rst_b 0 vdd sg13_lv_pmos w=2e-6 l=1.3e-7 ng=2.0",
+        "Xmid_device3 mid_device3 rst_b mid_device3 0 sg13_lv_nmos w=5e-7 l=1.3e-7 ng=1.0",
+        "Xmid_device4 mid_device4 rst mid_device4 vdd sg13_lv_pmos w=1e-6 l=1.3e-7 ng=1.0"]
+    assert re.findall(r"^Xmid_device\d+ .*$", deck, re.M) == copies
+    for index in range(1, 5):
+        assert f"\nVmid_device{index} mid_device{index} 0 DC 0 AC 1\n" in deck
+        assert f"let c_device{index} = -imag(i(vmid_device{index})) / omega * 1e15" in deck
+
+
 @pytest.mark.parametrize("case, words", [
     ("cm_missing_code.out", "ngspice printed no input capacitance for code 9"),
     ("cm_garbled.out", "'15S.75' is not a number"),
     ("cm_duplicate_code.out", "code 7 appears twice"),
     ("cm_no_mim.out", "ngspice printed no c2 capacitance"),
     ("cm_truncated.out", "cannot read 'cm: code 12 c_in_ff'"),
+    ("cm_missing_device.out", "ngspice printed no capacitance for device 3 on mid, XMID.XDNA"),
+    ("cm_duplicate_device.out", "device 2 appears twice"),
+    ("cm_extra_device.out", "'5' is not one of the 4 devices on mid"),
+    ("cm_garbled_device.out", "'1.2S5' is not a number"),
 ])
 def test_cm_broken_output_fails(tmp_path, case, words):
     assert_refused(cm_on_case(case, tmp_path), "cm", words)
+
+
+@pytest.mark.parametrize("net", ["in", "nc", "tia", "g1"])
+def test_cm_refuses_device_on_mid_reaching_a_signal(tmp_path, net):
+    netlist = edited_netlist(tmp_path, "XMID mid vss rst", f"XMID mid {net} rst")
+    assert_refused(cm_on_case("cm_known.out", tmp_path, netlist), "cm",
+                   f"XMID.XMN on mid reaches {net}, which is not a supply or phase of the bench")
+
+
+def test_cm_refuses_device_on_mid_reaching_inside_a_subcircuit(tmp_path):
+    stray = (".subckt stray a vss\nXM1 a inner vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n"
+             "XM2 inner vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n.ends\n")
+    netlist = edited_netlist(tmp_path, "XDIV nc mid in vss", "XSTRAY mid vss stray\nXDIV nc mid in vss")
+    netlist.write_text(netlist.read_text() + stray)
+    assert_refused(cm_on_case("cm_known.out", tmp_path, netlist), "cm",
+                   "XSTRAY.XM1 on mid reaches net inner inside XSTRAY, which the bench cannot drive")
+
+
+def test_cm_refuses_resistor_on_mid(tmp_path):
+    netlist = edited_netlist(tmp_path, "XDIV nc mid in vss", "Rstray mid vss 1meg\nXDIV nc mid in vss")
+    assert_refused(cm_on_case("cm_known.out", tmp_path, netlist), "cm",
+                   "Rstray on mid is no capacitor or transistor")
+
+
+def test_cm_refuses_device_on_mid_of_unknown_size(tmp_path):
+    netlist = edited_netlist(tmp_path, "XMID mid vss rst rst_b vdd vss reset_switch wn=1u",
+                             "XMID mid vss rst rst_b vdd vss reset_switch wn=width")
+    assert_refused(cm_on_case("cm_known.out", tmp_path, netlist), "cm", "cannot evaluate parameter w of XMID.XMN")
 
 
 # LOOP MEASUREMENT
@@ -279,19 +350,50 @@ def code_row(folder, code):
                     table[table[:, 0] == code][0]))
 
 
+@pytest.fixture(scope="module")
+def divider_alone(tmp_path_factory):
+    """C1 and C2 in fF at typical from the cint hand check, which measures the divider with the
+    mid switch on its own."""
+    folder = tmp_path_factory.mktemp("divider_alone") / "run"
+    result = subprocess.run(["tclsh", str(ROOT / "benches" / "cint_hand.tcl"), str(folder)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr
+    c1 = re.findall(r"^C1 +(\S+) fF$", result.stdout, re.M)
+    c2 = re.findall(r"^C2 with the mid switch held open +(\S+) fF$", result.stdout, re.M)
+    assert len(c1) == 1 and len(c2) == 1, result.stdout
+    return float(c1[0]), float(c2[0])
+
+
+def cm_divider(folder):
+    """C1 at nc, C1 at in and C2 in fF from the header of cm_codes.txt."""
+    header = (folder / "cm_codes.txt").read_text().splitlines()[1]
+    match = re.fullmatch(r"# C1 (\S+) fF at nc, (\S+) fF at in, C2 (\S+) fF, C_eq \S+ fF", header)
+    assert match, header
+    return tuple(float(value) for value in match.groups())
+
+
 @pytest.mark.slow
-def test_cm_against_equation_5(typical):
+def test_cm_mid_capacitance_against_divider_alone(typical, divider_alone):
+    c1_nc, c1_in, c2 = cm_divider(typical["cm"][0])
+    c1_hand, c2_hand = divider_alone
+    assert c1_nc == pytest.approx(c1_hand, rel=MID_AGREEMENT) and c1_in == pytest.approx(c1_hand, rel=MID_AGREEMENT)
+    assert c2 == pytest.approx(c2_hand, rel=MID_AGREEMENT), f"cm C2 {c2:.3f} fF, divider alone {c2_hand:.3f} fF"
+
+
+@pytest.mark.slow
+def test_cm_against_equation_5(typical, divider_alone):
     # C_M = -C1 (1 - A0 A1 + k) / (2 + k), k = C2 / C1, from A0 and A1 of the same run at code 15
+    # and the divider's C1 and C2, mid switch included, measured apart from the core
     folder, _, found = typical["cm"]
     row = code_row(folder, 15)
-    c1, c2 = divider()
+    c1, c2 = divider_alone
     k = c2 / c1
     product = (row["a0_mag"] * np.exp(1j * np.radians(row["a0_deg"]))
                * row["a1_mag"] * np.exp(1j * np.radians(row["a1_deg"]))).real
     equation = -c1 * (1 - product + k) / (2 + k)
     measured = found["c_m_highest_ff"]
     assert equation > 0 and measured > 0
-    assert abs(measured / equation - 1) <= HAND_TOLERANCE, f"bench {measured:.2f} fF, equation (5) {equation:.2f} fF"
+    assert abs(measured / equation - 1) <= EQUATION_5_TOLERANCE, f"bench {measured:.2f} fF, equation (5) {equation:.2f} fF"
 
 
 @pytest.mark.slow
