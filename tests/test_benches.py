@@ -163,6 +163,14 @@ def test_hand_check_refuses_missing_switch(tmp_path):
     assert not (tmp_path / "run").exists()
 
 
+def test_hand_check_refuses_mid_switch_twice(tmp_path):
+    schematic = edited_schematic(tmp_path, "XMID", lambda line: f"{line}\n{line}")
+    result = run_hand(tmp_path / "run", schematic)
+    assert result.returncode != 0
+    assert "XMID appears twice in" in result.stderr
+    assert not (tmp_path / "run").exists()
+
+
 def test_hand_check_refuses_mid_switch_off_the_divider_nets(tmp_path):
     schematic = edited_schematic(tmp_path, "XMID", lambda line: line.replace(" rst ", " pb ", 1))
     result = run_hand(tmp_path / "run", schematic)

@@ -138,6 +138,16 @@ def test_cm_deck_measures_each_device_on_mid(tmp_path):
         assert f"let c_device{index} = -imag(i(vmid_device{index})) / omega * 1e15" in deck
 
 
+def test_cm_deck_analyses_at_25_mhz(tmp_path):
+    figures(cm_on_case("cm_known.out", tmp_path))
+    deck = (tmp_path / "run" / "cm.sp").read_text()
+    sweeps = re.findall(r"^\s*ac lin 1 (\S+) (\S+)$", deck, re.M)
+    assert len(sweeps) == 1
+    assert [spice_value(word) for word in sweeps[0]] == [25e6, 25e6]
+    omega = re.findall(r"^let omega = 2 \* pi \* (\S+)$", deck, re.M)
+    assert len(omega) == 1 and spice_value(omega[0]) == 25e6
+
+
 @pytest.mark.parametrize("case, words", [
     ("cm_missing_code.out", "ngspice printed no input capacitance for code 9"),
     ("cm_garbled.out", "'15S.75' is not a number"),
