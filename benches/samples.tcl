@@ -17,8 +17,9 @@ proc sample_values {words count where} {
 }
 
 # Returns a dict with electrons, times (ns) and, for each gain code, its values of each group
-# (dark and step unless named).
-proc read_samples {bench count {groups {dark step}}} {
+# (dark and step unless named). Each name in series is a line of its own per code, of any length,
+# returned under that name by code.
+proc read_samples {bench count {groups {dark step}} {series {}}} {
     global env gain_codes
     if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
         fail "SIGNOFF_DIR is not set, so there is no run.log to read"
@@ -37,12 +38,28 @@ proc read_samples {bench count {groups {dark step}}} {
         set words [regexp -all -inline {\S+} $body]
         set kind [lindex $words 0]
 
-        if {$kind in {electrons times_ns charge_ns supply_a overload_ns recovery_ns}} {
+        if {$kind in {electrons times_ns charge_ns supply_a overload_ns recovery_ns window_ns}} {
             if {[dict exists $samples $kind]} {
                 fail "$where: a second $kind line"
             }
-            set expected [expr {$kind eq "times_ns" ? $count : 1}]
+            set expected [expr {$kind eq "times_ns" ? $count : ($kind eq "window_ns" ? 3 : 1)}]
             dict set samples $kind [sample_values [lrange $words 1 end] $expected $where]
+            continue
+        }
+
+        if {$kind in $series} {
+            set code [lindex $words 1]
+            if {$code ni $gain_codes} {
+                fail "$where: '[printable $code]' is not a gain code from 1 to 15"
+            }
+            if {[dict exists $samples $kind $code]} {
+                fail "$where: the $kind of code $code appears twice"
+            }
+            set values [lrange $words 2 end]
+            if {[llength $values] == 0} {
+                fail "$where: the $kind of code $code holds no values"
+            }
+            dict set samples $kind $code [sample_values $values [llength $values] $where]
             continue
         }
 
@@ -90,6 +107,17 @@ proc read_samples {bench count {groups {dark step}}} {
     }
     if {[llength $missing] > 0} {
         fail "run.log has no samples for code [join $missing {, }]"
+    }
+    foreach name $series {
+        set missing {}
+        foreach code $gain_codes {
+            if {![dict exists $samples $name $code]} {
+                lappend missing $code
+            }
+        }
+        if {[llength $missing] > 0} {
+            fail "run.log has no $name line for code [join $missing {, }]"
+        }
     }
     return $samples
 }

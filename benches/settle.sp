@@ -1,4 +1,4 @@
-FIRN settle: charge placed just after rst falls, the part not yet at nc at the first sample, lit against dark
+FIRN settle: charge placed just after rst falls, the largest part not yet at nc from the first sample to the second, lit against dark
 
 .param electrons=200
 .param clamp_delay=2n
@@ -11,6 +11,7 @@ FIRN settle: charge placed just after rst falls, the part not yet at nc at the f
 * and lost 6 % of the charge. The linearized samples sit on this grid.
 .param t_step=10p
 .param t_max=100p
+.param t_grid=50p  ; window grid, 40 points a period at 500 MHz
 
 * SAMPLES AND CHARGE
 * The charge starts one edge after rst has fallen.
@@ -30,6 +31,7 @@ FIRN settle: charge placed just after rst falls, the part not yet at nc at the f
 .csparam t_stop={tbit}
 .csparam t_step={t_step}
 .csparam t_max={t_max}
+.csparam t_grid={t_grid}
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -81,6 +83,18 @@ Ilight in_lit 0 PULSE(0 {i_charge} {t_charge} 10p 10p {t_width - 10p})
 echo "settle: electrons $&electrons"
 echo "settle: charge_ns $&t_charged_ns"
 echo "settle: times_ns $&t_first_ns $&t_second_ns"
+
+* WINDOW GRID
+* Every stride-th linearized point from the first sample on. When the window is not a whole
+* number of grid steps, the last point falls short of the second sample by less than one.
+let first = floor(t_first / t_step + 0.5)
+let second = floor(t_second / t_step + 0.5)
+let stride = floor(t_grid / t_step + 0.5)
+let count = floor((second - first) / stride) + 1
+let start_ns = first * t_step * 1e9
+let grid_ns = stride * t_step * 1e9
+echo "settle: window_ns $&start_ns $&grid_ns $&count"
+
 foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
@@ -91,11 +105,21 @@ foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   linearize dark step
   let first = floor(t_first / t_step + 0.5)
   let second = floor(t_second / t_step + 0.5)
+  let stride = floor(t_grid / t_step + 0.5)
+  let count = floor((second - first) / stride) + 1
   let dark_first = dark[first]
   let dark_second = dark[second]
   let step_first = step[first]
   let step_second = step[second]
   echo "settle: code $code dark_v $&dark_first $&dark_second step_v $&step_first $&step_second"
+  * The vector stays outside the quotes: inside them ngspice echoes the quotes as well.
+  let window = vector(count)
+  let point = 0
+  while point < count
+    let window[point] = step[first + stride * point]
+    let point = point + 1
+  end
+  echo "settle: window $code" $&window
   destroy all
 end
 .endc

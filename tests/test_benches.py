@@ -66,45 +66,64 @@ def test_cint_falling_tia_fails(tmp_path):
 
 
 # SETTLE POST
+# The settle logs are written by tests/cases/settle_logs.tcl. Their full steps are -0.625 mV times
+# the code, and every code not named misses 1 % of its step at the first sample (40 dB).
 
-def test_settle_known_values(tmp_path):
-    # every code but 15 misses a twentieth of its step (26.0 dB); code 15 misses 0.7 mV of 9.38 mV
-    # at the first sample, 1.7 ns after the charge ends
-    settle_db = 20 * math.log10(9.38e-3 / 0.7e-3)
-    tau_ns = 1.7 / math.log(9.38e-3 / 0.7e-3)
-    result = figures(post_on_case("settle", "settle_known", tmp_path))
-    assert result["settle_db"] == f"{settle_db:.6g}" == "22.5421"
-    assert result["settle_code"] == "15"
-    assert result["tau_ns"] == f"{tau_ns:.6g}" == "0.655042"
+def settle_line(result, code):
+    match = re.search(rf"^settle: code {code} full (\S+) V, worst missing (\S+) V \((\w+)\) at (\S+) ns, (\S+) dB$",
+                      result.stdout, re.MULTILINE)
+    assert match, result.stdout
+    full, worst, kind, time_ns, settle_db = match.groups()
+    return float(full), float(worst), kind, float(time_ns), float(settle_db)
 
 
-def test_settle_overshoot_gives_a_time_constant(tmp_path):
-    # code 15 overshoots: 9.90 mV at the first sample against 9.38 mV at the second
-    result = figures(post_on_case("settle", "settle_overshoot", tmp_path))
-    assert result["tau_ns"] == f"{1.7 / math.log(9.38e-3 / 0.52e-3):.6g}"
+def test_settle_ringing_reads_its_worst_later_error(tmp_path):
+    # Code 1 rings at 500 MHz, 0.3 e^(-t / 1.2 ns) sin(2 pi t / 2 ns) of its step, from a zero
+    # crossing at the first sample. A one-sample figure would find nothing missing there.
+    result = post_on_case("settle", "settle_ringing", tmp_path)
+    tau, omega = 1.2, 2 * math.pi / 2.0
+    peak_ns = math.atan(omega * tau) / omega
+    peak = 0.3 * math.exp(-peak_ns / tau) * math.sin(omega * peak_ns)
+    full, worst, kind, time_ns, settle_db = settle_line(result, 1)
+    assert kind == "overshoot"
+    assert worst / full < 0
+    assert time_ns == pytest.approx(6 + peak_ns, abs=0.05)
+    assert settle_db == pytest.approx(-20 * math.log10(peak), abs=0.05)
+    assert figures(result) == {"settle_db": f"{settle_db:.6g}", "settle_code": "1"}
+
+
+def test_settle_lag_and_overshoot_give_the_same_figure(tmp_path):
+    # 24 dB at code 15, 1 ns after the first sample, once each way
+    (tmp_path / "lag").mkdir()
+    (tmp_path / "overshoot").mkdir()
+    lag = post_on_case("settle", "settle_lag", tmp_path / "lag")
+    overshoot = post_on_case("settle", "settle_overshoot", tmp_path / "overshoot")
+    assert figures(lag) == figures(overshoot)
+    assert figures(lag)["settle_code"] == "15"
+    assert float(figures(lag)["settle_db"]) == pytest.approx(24, abs=1e-3)
+
+    full, worst, kind, time_ns, _ = settle_line(lag, 15)
+    assert (kind, time_ns) == ("lag", 7)
+    assert worst / full > 0
+    full, opposite, kind, time_ns, _ = settle_line(overshoot, 15)
+    assert (kind, time_ns) == ("overshoot", 7)
+    assert opposite == -worst
 
 
 @pytest.mark.parametrize("case, code", [("settle_least_code3", "3"), ("settle_least_code12", "12")])
 def test_settle_least_in_both_orders(tmp_path, case, code):
-    # codes 3 and 12 hold 24 and 26 dB, swapped between the two cases; code 15 30 dB, the rest 26 dB
+    # codes 3 and 12 hold 24 and 26 dB, swapped between the two cases
     result = figures(post_on_case("settle", case, tmp_path))
     assert result["settle_code"] == code
     assert float(result["settle_db"]) == pytest.approx(24, abs=1e-3)
 
 
 def test_settle_just_under_limit_is_printed_as_such(tmp_path):
-    # 29.99 dB at code 15, printed from six-digit samples
+    # 29.99 dB at code 15, 0.5 ns after the first sample, printed from six-digit samples
     result = figures(post_on_case("settle", "settle_past_limit", tmp_path))
     assert result["settle_code"] == "15"
     assert 29.985 < float(result["settle_db"]) < 30
     assert result["settle_db"] != "30"
-
-
-@pytest.mark.parametrize("case, words", [
-    ("settle_no_settling", "the first sample still lacks -0.00958 V of -0.00938 V"),
-])
-def test_settle_without_settling_at_code_15_fails(tmp_path, case, words):
-    assert_refused(post_on_case("settle", case, tmp_path), "settle", words)
 
 
 # LOGS THAT CANNOT BE USED
@@ -126,9 +145,13 @@ def test_unset_signoff_dir_fails(bench):
     ("cint", "cint_missing_code", "run.log has no samples for code 9"),
     ("settle", "settle_missing_code", "run.log has no samples for code 2"),
     ("cint", "cint_garbled", "'0.58x5' is not a number"),
-    ("settle", "settle_garbled", "'0.8O50.8059' is not a number"),
+    ("settle", "settle_garbled", "'-0.O0619345' is not a number"),
     ("cint", "cint_duplicate_code", "code 7 appears twice"),
-    ("settle", "settle_duplicate_code", "code 12 appears twice"),
+    ("settle", "settle_duplicate_code", "the window of code 12 appears twice"),
+    ("settle", "settle_no_window", "run.log has no window line for code 9"),
+    ("settle", "settle_short_window", "code 5: the window holds 260 points where 261 are expected"),
+    ("settle", "settle_no_window_grid", "run.log has no 'settle: window_ns' line"),
+    ("settle", "settle_no_step", "code 15: the charge leaves no step at nc by the second sample"),
 ])
 def test_broken_log_fails(tmp_path, bench, case, words):
     assert_refused(post_on_case(bench, case, tmp_path), bench, words)
@@ -250,7 +273,7 @@ def test_cint_halved_charge_moves_figures_little(cint_runs):
 @pytest.mark.slow
 def test_settle_halved_charge_moves_figures_little(settle_runs):
     folder, runs = settle_runs
-    assert_small_moves("settle", folder, runs, ["settle_db", "settle_code", "tau_ns"])
+    assert_small_moves("settle", folder, runs, ["settle_db", "settle_code"])
 
 
 @pytest.mark.slow

@@ -58,7 +58,7 @@ The hand sizing lives in sizing/. `make tables` sweeps the kit's devices with ng
 
 The hand sizing now models the fe_core schematic. Its degeneration segments are sized at transistor level by `build/venv/bin/python sizing/segments.py LOWEST HIGHEST --apply`, which fits the 15 segments of schematic/fe_core.spice for equal C_M steps at typical, and `sizing/segments.py --corner CORNER` prints abs(C_M) per code at a corner. `tclsh sizing/attempts.tcl` reruns the settling attempts that doc/fe_core.md records.
 
-The fe_core benches are signoff decks declared in signoff/firn.toml: benches/cint.sp (C_int,eff at every code) and benches/settle.sp (the part of a charge step still missing at `nc` at the first sample), each with a Tcl script that turns the samples in run.log into figures. `signoff sim signoff/firn.toml cint settle --schematic --corner CORNER` runs them on the schematic. benches/cint_hand.tcl is the hand check of equation (2) that tests/test_benches.py runs.
+The fe_core benches are signoff decks declared in signoff/firn.toml: benches/cint.sp (C_int,eff at every code) and benches/settle.sp (the largest part of a charge step still missing at `nc` from the first sample to the second), each with a Tcl script that turns the samples in run.log into figures. `signoff sim signoff/firn.toml cint settle --schematic --corner CORNER` runs them on the schematic. benches/cint_hand.tcl is the hand check of equation (2) that tests/test_benches.py runs.
 
 benches/recovery.sp (an overload bit then a dark bit, against two dark bits, at every code) is a signoff deck too, with benches/recovery.tcl. cm and loop are command benches (benches/cm.tcl, benches/loop.tcl): benches/small_signal.tcl copies signoff's netlist, puts a large inductor across the channel of every switch that is open during integration, and for loop splits `nc` at the C1 terminal. `signoff sim signoff/firn.toml cm loop recovery --schematic --corner CORNER` runs the three; tests/test_substitution.py, tests/test_cm_loop.py and tests/test_recovery.py test them.
 
