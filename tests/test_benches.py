@@ -118,6 +118,13 @@ def test_settle_least_in_both_orders(tmp_path, case, code):
     assert float(result["settle_db"]) == pytest.approx(24, abs=1e-3)
 
 
+def test_settle_window_within_a_grid_step_of_the_samples_is_read(tmp_path):
+    # the same log as the failing settle_window_late, with the grid 40 ps late instead of 50 ps
+    result = post_on_case("settle", "settle_window_inside", tmp_path)
+    assert float(figures(result)["settle_db"]) == pytest.approx(40, abs=1e-3)
+    assert settle_line(result, 1)[3] == pytest.approx(6.04)
+
+
 def test_settle_just_under_limit_is_printed_as_such(tmp_path):
     # 29.99 dB at code 15, 0.5 ns after the first sample, printed from six-digit samples
     result = figures(post_on_case("settle", "settle_past_limit", tmp_path))
@@ -152,6 +159,8 @@ def test_unset_signoff_dir_fails(bench):
     ("settle", "settle_short_window", "code 5: the window holds 260 points where 261 are expected"),
     ("settle", "settle_no_window_grid", "run.log has no 'settle: window_ns' line"),
     ("settle", "settle_no_step", "code 15: the charge leaves no step at nc by the second sample"),
+    ("settle", "settle_window_late", "the window from 6.05 to 19.05 ns does not span the samples at 6 and 19 ns"),
+    ("settle", "settle_window_fraction", "the window of 260.5 points 0.05 ns apart is not a grid"),
 ])
 def test_broken_log_fails(tmp_path, bench, case, words):
     assert_refused(post_on_case(bench, case, tmp_path), bench, words)

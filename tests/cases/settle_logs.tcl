@@ -151,7 +151,13 @@ write_log no_window [drop $lines window 9]
 set words [line_body $lines window 5]
 write_log short_window [swap_line $lines window 5 [join [lrange $words 0 end-1]]]
 
-write_log no_window_grid $lines [list "settle: electrons 200" "settle: charge_ns 4.3" "settle: times_ns 6 19"]
+set samples [list "settle: electrons 200" "settle: charge_ns 4.3" "settle: times_ns 6 19"]
+write_log no_window_grid $lines $samples
+
+# the grid 40 ps late still spans the samples, and one grid step late it does not
+write_log window_inside $lines [linsert $samples end "settle: window_ns 6.04 0.05 261"]
+write_log window_late $lines [linsert $samples end "settle: window_ns 6.05 0.05 261"]
+write_log window_fraction $lines [linsert $samples end "settle: window_ns 6 0.05 260.5"]
 
 # no step at code 15 anywhere in the window
 write_log no_step [code_lines {} {15 0}]
