@@ -1,7 +1,7 @@
 FIRN cint: effective integration capacitance of fe_core at every gain code, lit against dark
 
 .param electrons=200
-.param clamp_delay=2n
+.param clamp_delay=4n
 .param t_edge=100p
 .param t_width=100p
 .param code=15

@@ -1,7 +1,7 @@
 FIRN settle: charge placed just after rst falls, the largest part not yet at nc from the first sample to the second, lit against dark
 
 .param electrons=200
-.param clamp_delay=2n
+.param clamp_delay=4n
 .param t_edge=100p
 .param t_width=100p
 .param code=15
