@@ -495,3 +495,120 @@ electrons of noise at typical, code 15, for fe_core alone. It did not run
 extraction, mismatch, the passive-against-transistor crossings, code changes
 between non-zero codes, or 100 Mbit/s.
 
+
+Third review: the measured schematic
+------------------------------------
+
+The fe_core schematic was measured three ways before the plan changed: a
+second simulation with decks written apart from the project's, a probe of
+eight schematic variants at typical and slow, and a random draw of twelve
+mutants of the measurement code (fast tests only, ten caught). A reviewer
+then worked the changed plan against the design as built, with
+operating-point, .ac and .noise runs on copies of the schematic. The cases
+are given in full in Design review of the FIRN plan, section Third review.
+Rows D3 and D5 are built in the next change, The DC loop across code
+changes, and D4 with the planted faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 32 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The settle figure read a ring as a lag. At typical, code 15, the step
+       at ``nc`` was 11.5 % past its final value at the first sample and rang
+       at 170 to 185 MHz. The bench took the magnitude of the missing part,
+       so its one-pole tau_ns (0.79 ns) described a lag that was not there.
+     - medium
+     - settle reports the largest part still missing at ``nc`` from the
+       first sample to the second, with its sign (lag or overshoot) and its
+       time. tau_ns is gone.
+     - Settle cases in tests/test_benches.py on logs written by
+       tests/cases/settle_logs.tcl: a lag and an overshoot of the same size
+       give the same figure with opposite signs.
+   * - M2
+     - A one-sample figure flattered a ringing response. At typical, code
+       1, the first sample fell 0.14 ns from a zero crossing and read -3.1
+       dB, where the largest error after it was -8.5 dB.
+     - medium
+     - The same window figure. The settle bench now reads -8.5 dB on that
+       schematic (commit e50b2d0).
+     - A ring whose first sample sits on a zero crossing reads its first
+       later peak (tests/test_benches.py).
+   * - M3
+     - cm's C_sh left out the mid switch, about 4.7 fF on ``mid`` at
+       typical, so abs(C_M) read about 0.5 fF high at every code and
+       equation (5) missed the bench by about 10 %.
+     - low
+     - C2, and so C_sh and C_eq, takes every capacitance on ``mid``. cm
+       measures a copy of each device on ``mid`` in its own deck, and stops
+       on a device that reaches a signal net.
+     - test_cm_against_equation_5 in tests/test_cm_loop.py, within 5 % at
+       typical.
+   * - M4
+     - T at code 15 was 0.791 at slow on the schematic, against the plan's
+       0.75 rule that leaves room for extraction below the 0.8 row.
+     - high
+     - The rule stands. The redesigned VGA is flat in frequency, and T at
+       code 15 is now 0.636, 0.624 and 0.576 at typical, slow and fast on
+       the schematic. The units are fitted again on the extraction.
+     - loop bench on the schematic (doc/fe_core.md) and after extraction.
+       ``firn:spec:loop_gain``
+   * - M5
+     - Two mutants of the measurement code passed every fast test:
+       cint_hand.tcl with its duplicate-instance test flipped, and the cm
+       deck at 25 kHz instead of 25 MHz.
+     - low
+     - A case for each.
+     - test_hand_check_refuses_mid_switch_twice in tests/test_benches.py,
+       test_cm_deck_analyses_at_25_mhz in tests/test_cm_loop.py.
+   * - D1
+     - No VGA could give 30 dB at 2 ns at slow, because the TIA's output
+       pole set a bound. With an ideal flat VGA, tau times C_int,eff stayed
+       at 2.41 ns fF at slow, code 15.
+     - high
+     - The VGA's own pole is raised well above the TIA's (60 uA tails, 5
+       kOhm loads, a 90 uA follower), the bias nodes no longer load the
+       step, and the TIA's reset switch is halved. The inverter stays at
+       4/8 um, because C_int,eff at fast and abs(C_M) at slow bind before
+       its current does. The default clamp_delay is 4 ticks, the least
+       that gives 30 dB at every code at slow, which keeps 825 of the 1,200
+       electrons of a nominal one.
+     - settle bench at every code and locked corner, the attempts table in
+       doc/fe_core.md, and the vga bench.
+   * - D2
+     - Damping the segmented degeneration made the top code slow. At slow,
+       code 1 had 85 kOhm of degeneration, its source-capacitance zero near
+       14 MHz and its pole near 230 MHz, a gain peak of 16 times.
+     - high
+     - The gain code is a capacitive attenuator at g1: fifteen units
+       switched from g1 to vss by th1 to th15, ahead of one fixed
+       degeneration of about 200 Ohm. Every code has the same poles.
+     - vga bench: the pair's peaking and -3 dB frequency at every code.
+   * - D3
+     - Leaving code 0 left g2 far from balance: 0.244 V below vb at
+       typical, which the loop needed about 110 bits to trim.
+     - high
+     - The loop is held while nc_en is low, and g2 is preset to vb on every
+       code load (port ``preset``), in the next change.
+       ``plan:case:code_load``
+     - recovery deck case after a code load.
+   * - D4
+     - degeneration_widened on the third segment could not fail loop_gain
+       once the peak was damped.
+     - medium
+     - The fault widens the fixed degeneration XDEG by a width typed ten
+       times too large, stated in the patch before its run.
+     - ``plan:fault:degeneration_widened``
+   * - D5
+     - The held gate rode on vb, a slow and noisy bias node (29 kOhm, 3.9
+       ns at typical), and carried 29 electrons after CDS at typical.
+     - medium
+     - Cg2 is tied to vss in this schematic, and vb's own time constant is
+       now 0.23 to 0.28 ns. The preset of g2 and the noise bench's bias
+       term come with the next changes.
+     - ``plan:bench:noise``, ``plan:case:code_load``

@@ -56,7 +56,7 @@ Every tool the statement of work names is served on this machine, so no substitu
 
 The hand sizing lives in sizing/. `make tables` sweeps the kit's devices with ngspice into sizing/tables, and `make sizing` runs sizing/firn_sizing.py on them and writes sizing/report.md. Both outputs are committed, and `make test` checks that the typical table and the report are reproduced. sizing/crosscheck.py runs the typical front end of the report in ngspice and compares C_int,eff, the settling time constant and |A0| within 20 %, and `make test` runs it too.
 
-The hand sizing now models the fe_core schematic. Its degeneration segments are sized at transistor level by `build/venv/bin/python sizing/segments.py LOWEST HIGHEST --apply`, which fits the 15 segments of schematic/fe_core.spice for equal C_M steps at typical, and `sizing/segments.py --corner CORNER` prints abs(C_M) per code at a corner. `tclsh sizing/attempts.tcl` reruns the settling attempts that doc/fe_core.md records.
+The hand sizing models the fe_core schematic. Its gain-code units are sized at transistor level by `build/venv/bin/python sizing/attenuator.py LOWEST --apply`, which fits the 15 units on g1 of schematic/fe_core.spice for equal C_M steps at typical from LOWEST fF of input-capacitance change at code 1 up to what Cc gives at code 15, and `sizing/attenuator.py --corner CORNER` prints the change per code at a corner. `tclsh sizing/attempts.tcl` reruns the settling attempts that doc/fe_core.md records.
 
 The fe_core benches are signoff decks declared in signoff/firn.toml: benches/cint.sp (C_int,eff at every code) and benches/settle.sp (the largest part of a charge step still missing at `nc` from the first sample to the second), each with a Tcl script that turns the samples in run.log into figures. `signoff sim signoff/firn.toml cint settle --schematic --corner CORNER` runs them on the schematic. benches/cint_hand.tcl is the hand check of equation (2) that tests/test_benches.py runs.
 
@@ -66,4 +66,4 @@ A primitive is drawn by `firn::CELL name value ...`, and `make` builds its defau
 
 ## Status
 
-Nine primitives are drawn: the inverter, the reset switch, the guard ring, lv_device, mirror, lv_pair, cap_divider, mim_cap and rppd_pair (doc/primitives.md gives their ports, parameters and measured figures). The fe_core schematic is written and meets the C_int,eff, loop_gain, c_m_low, c_m_high and recovery rows on the schematic at every locked corner; its layout is not drawn, and its settling misses the plan's rule (doc/fe_core.md). Everything else of the specification, and every sizing rule the report shows missed, is on signoff/pending.
+Nine primitives are drawn: the inverter, the reset switch, the guard ring, lv_device, mirror, lv_pair, cap_divider, mim_cap and rppd_pair (doc/primitives.md gives their ports, parameters and measured figures). The fe_core schematic is written and meets the C_int,eff, loop_gain, c_m_low, c_m_high and recovery rows, and 30 dB of settling at the 4 ns default clamp_delay, on the schematic at every locked corner (doc/fe_core.md); its layout is not drawn. Everything else of the specification, and every sizing rule the report shows missed, is on signoff/pending.
