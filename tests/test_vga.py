@@ -380,11 +380,12 @@ def test_attenuator_against_hand_formula(hand_runs, code):
 @pytest.mark.parametrize("order, scale, failing", [
     ("thermometer", 2.0, HAND_CODES),
     ("thermometer", 0.5, HAND_CODES),
-    ("reversed", 1.0, (1, 8)),
+    ("reversed", 1.0, (8,)),
     ("inverted", 1.0, HAND_CODES),
 ])
 def test_wrong_hand_formula_fails(hand_runs, order, scale, failing):
-    # numbering from the other end leaves code 15 alone, where every unit is off either way
+    # numbering from the other end changes nothing at code 15, where every unit is off, nor at
+    # code 1, because units 1 and 15 are alike
     c_c, units, runs = hand_runs
     for code in HAND_CODES:
         error = runs[code]["gain"] / hand_gain(c_c, units, runs[code], code, order, scale) - 1
