@@ -24,6 +24,9 @@ TYPICAL_HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
 .param cpd=33f
 """
 SENSITIVITY_MAX = 0.01
+PEAKING_MAX_DB = 1.0
+POLE_RATIO_MIN = 3.0
+BIAS_TAU_MAX_NS = 0.434   # a kick below 10 % within 1 ns
 REFERENCE_CHANGE_MAX_DB = 0.1
 HAND_TOLERANCE = 0.10
 HAND_FREQUENCY = 10e6
@@ -238,14 +241,35 @@ def test_vga_inductance_ten_times_moves_figures_little(typical, typical_ten_time
         assert abs(raised / base - 1) < SENSITIVITY_MAX, f"{name}: {base} at 1 GH, {raised} at 10 GH"
 
 
+# The plan's targets for the VGA and the bias nodes, held here at typical because signoff's goals
+# see only the figures of spec rows.
+
+@pytest.mark.slow
+def test_vga_pair_does_not_peak(typical):
+    assert typical[1]["vga_peaking_db"] <= PEAKING_MAX_DB
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="miss:vga_pole_ratio, A1's -3 dB frequency is 2.87 times the TIA's "
+                                       "pole at code 1 at typical")
+def test_vga_pole_three_times_the_tia_pole(typical):
+    assert typical[1]["vga_pole_ratio"] >= POLE_RATIO_MIN
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="miss:bias_pbt_recovery, pbt's time constant is 0.633 ns at code 1 at "
+                                       "typical")
+def test_bias_nodes_recover_within_1_ns(typical):
+    assert typical[1]["bias_tau_ns"] <= BIAS_TAU_MAX_NS
+
+
 # ATTENUATOR HAND CHECK
-# v(nl1)/v(tia) at 10 MHz against Cc / (Cc + C_g1 + the units on g1) times the pair's gain H of
-# the same run. Cc and the units are the schematic's MIMs at typical, a split unit two MIMs in
-# series. C_g1 is measured on a copy of the core without Cc and the units, with a current into
-# g1 alone, so it holds the pair's gate as the pair drives it and the restore switch. Each unit
-# switch is copied alone: off (gate at 0) its drain capacitance is in series with the unit's
-# MIM, and on (drain and source together, gate at vdd) it adds to a split unit's lower MIM. The
-# lower MIM of a split unit is taken as ground for the off switch's drain-source capacitance.
+# At 10 MHz, v(nl1)/v(tia) against Cc / (Cc + C_g1 + units on g1) times the pair's H from the
+# same run. Cc and the units are the schematic's MIMs at typical (a split unit is its two MIMs in
+# series). C_g1 comes from a copy of the core without Cc and the units, driven by a current into
+# g1 alone. A unit whose switch is off counts as its MIM in series with the switch's drain
+# capacitance, measured on a copy of the switch, and the on switch of a split unit adds its own
+# capacitance to the lower MIM.
 
 CC_LINE = re.compile(r"^XCC tia g1 vss mim_cap units=(\d+) unit=(\S+)u$", re.M)
 DROPPED = re.compile(r"^X(CC|ATT\d+|ASW\d+|ATB\d+)\s", re.I)
