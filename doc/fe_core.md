@@ -95,4 +95,19 @@ So the default is 4 ticks, one more than the plan expected. The electrons are th
 
 ## VGA flatness and bias nodes
 
-VGA_SECTION
+The vga bench (benches/vga.tcl, a command bench on the same switch substitution) sweeps from 1 MHz to 20 GHz at every code with a current into `in`, and reads the pair's gain H = v(nl1)/v(g1), the VGA's gain A1 = v(nc)/v(tia) and the TIA's transimpedance Z = v(tia)/I. The TIA's pole at a code is where |2 pi f Z| falls 3 dB below its 1 MHz value. Further sweeps drive a current into vb, pb and pbt and give each node's time constant from the -3 dB point of its impedance. `signoff sim signoff/firn.toml vga --schematic --corner CORNER --at cpd=33f` (no spec row reads the bench, so cpd is given), on 2026-12-21:
+
+| Corner | H peaking, largest (dB) | H -3 dB, least (MHz) | A1 -3 dB over the TIA's pole, least | at code 15 | vb, pb, pbt time constant (ns) |
+|---|---|---|---|---|---|
+| typical | 0.60 | 1918 | 2.87 (code 1) | 6.4 | 0.26, 0.28, 0.63 |
+| slow | 0.61 | 1734 | 4.41 (code 1) | 8.5 | 0.30, 0.31, 0.72 |
+| fast | 0.56 | 2041 | 1.79 (code 1) | 4.2 | 0.24, 0.25, 0.55 |
+
+The pair does not peak by more than 0.61 dB at any code or corner, so the plan's 1 dB holds. Its slight rise near 400 MHz comes from pbt, which the source swing moves through the tails' drain overlap.
+
+Two of the plan's rules are missed on the schematic and listed on signoff/pending:
+
+- The VGA's pole is less than three times the TIA's at the low codes at typical and fast (miss:vga_pole_ratio). At those codes the positive feedback is weak, so the TIA's own pole rises (858 MHz at code 1 at fast), while the VGA's pole stays near 1.5 GHz. At code 15, where the settling is slowest, the ratio is 4.2 to 8.5, and every code settles to 42 dB or more at typical and fast.
+- pbt recovers with 0.55 to 0.72 ns against the 0.434 ns that brings a kick below 10 % within 1 ns (miss:bias_pbt_recovery). vb and pb meet it. A stiffer pbt was tried in the exploration that led to attempt 7, with the diode fed three times the current: the pair's rise near 400 MHz went with it and the settling at slow, code 15, got worse, because pbt's kick adds to the VGA's gain while `nc` settles. That run's deck was not kept, so its figure is not given here.
+
+The attenuator's hand check (tests/test_vga.py, slow, at typical) compares the gain from `tia` to the load node at codes 1, 8 and 15 with Cc / (Cc + C_g1 + the units on g1) times H, with Cc and the units from the schematic's MIM sizes and C_g1 measured on a copy of the core without Cc and the units. The three agree within 0.04 %. Leaving out the off switches' capacitance would read 17.5 % low at code 15.
