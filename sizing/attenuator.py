@@ -35,6 +35,7 @@ CODES = range(1, 16)
 UNIT_LINE = re.compile(r"^XATT(\d+) g1 u\1 vss mim_cap units=1 unit=(\S+)u$")
 SWITCH_LINE = re.compile(r"^XASW(\d+) u\1 th\1 (vss|w\1) vss lv_device w=(\S+)u l=0\.13u fingers=2$")
 FOOT_LINE = re.compile(r"^XATB(\d+) w\1 vss vss mim_cap units=1 unit=(\S+)u$")
+NUMBER = re.compile(r"^[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?$")
 
 
 class AttenuatorError(Exception):
@@ -118,11 +119,12 @@ def read_units(text):
             entry = units.setdefault(int(match.group(1)), {})
             if kind in entry:
                 raise AttenuatorError(f"unit {match.group(1)} has a second {kind} line")
+            number = match.group(3 if kind == "switch" else 2)
+            if not NUMBER.match(number) or float(number) <= 0:
+                raise AttenuatorError(f"unit {match.group(1)}: cannot read '{number}u'")
+            entry[kind] = float(number)
             if kind == "switch":
                 entry["split"] = match.group(2) != "vss"
-                entry[kind] = float(match.group(3))
-            else:
-                entry[kind] = float(match.group(2))
     if sorted(units) != list(CODES):
         raise AttenuatorError("schematic/fe_core.spice does not hold units 1 to 15 in the expected form")
     result = []

@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import shutil
@@ -87,7 +86,7 @@ def model_point(tables, data):
 
 
 def model_figures(fe):
-    return {"c_int_eff": fe["c_int_eff"], "tau": fe["tau"], "a0": fe["a0"]}
+    return {"c_int_eff": fe["c_int_eff"], "missing": fe["missing"], "a0": fe["a0"]}
 
 
 def deck_parameters(typical, design, fe):
@@ -119,6 +118,7 @@ def deck_parameters(typical, design, fe):
         "gds_tail": vga["gds_tail"],
         "c_s1": nodes["c_s1"],
         "c_s2": nodes["c_s2"],
+        "r_degeneration": 1 / vga["g_d"],
         "gm_cascode": vga["gm_cascode"] * (1 + vga["eta_cascode"]),
         "gds_cascode": vga["gds_cascode"],
         "c_d": nodes["c_d"],
@@ -138,20 +138,23 @@ def deck_parameters(typical, design, fe):
 
 # SIMULATION
 
-def network(segments):
-    """Element lines of the degeneration segments, as the nodal model has them."""
+def network(units):
+    """Element lines of the attenuator's units, as the nodal model has them. An open unit's
+    nodes get the model's leak to ground, since ngspice needs a DC path."""
     lines = []
-    for k, segment in enumerate(segments, 1):
-        half = f"{segment['r_half'] / 2:.9g}"
-        lines += [f"Rs{k}a s1 m{k}a {half}", f"Rs{k}b m{k}a a{k} {half}", f"Cs{k}m m{k}a 0 {segment['c_half']:.9g}",
-                  f"Cs{k}a a{k} 0 {segment['c_a']:.9g}", f"Cs{k}b b{k} 0 {segment['c_b']:.9g}",
-                  f"Rs{k}c b{k} m{k}b {half}", f"Rs{k}d m{k}b s2 {half}", f"Cs{k}n m{k}b 0 {segment['c_half']:.9g}"]
-        if segment["g_switch"]:
-            lines.append(f"Rsw{k} a{k} b{k} {1 / segment['g_switch']:.9g}")
+    for k, unit in enumerate(units, 1):
+        lines += [f"Ca{k} g1 u{k} {unit['c_top']:.9g}", f"Cu{k} u{k} 0 {unit['c_u']:.9g}",
+                  f"Ru{k} u{k} 0 {1 / front_end.LEAK:.9g}"]
+        far = "0"
+        if unit["split"]:
+            far = f"w{k}"
+            lines += [f"Cw{k} w{k} 0 {unit['c_w']:.9g}", f"Rw{k} w{k} 0 {1 / front_end.LEAK:.9g}"]
+        if unit["g_switch"]:
+            lines.append(f"Rsw{k} u{k} {far} {1 / unit['g_switch']:.9g}")
     return "\n".join(lines) + "\n"
 
 
-def write_run_folder(rundir, deck, parameters, segments=()):
+def write_run_folder(rundir, deck, parameters, units=()):
     rundir = Path(rundir)
     if rundir.exists() and any(rundir.iterdir()):
         raise CrosscheckError(f"run folder {rundir} is not empty")
@@ -162,7 +165,7 @@ def write_run_folder(rundir, deck, parameters, segments=()):
     lines = [f".temp {parameters['temp']:g}"]
     lines += [f".param {name}={value:.9g}" for name, value in parameters.items() if name != "temp"]
     (rundir / "values.sp").write_text("\n".join(lines) + "\n")
-    (rundir / "network.sp").write_text(network(segments))
+    (rundir / "network.sp").write_text(network(units))
     shutil.copyfile(deck, rundir / "deck.sp")
 
 
@@ -204,11 +207,11 @@ def read_data(path, t_stop):
     return data
 
 
-def run_deck(parameters, rundir, deck=DECK, segments=()):
+def run_deck(parameters, rundir, deck=DECK, units=()):
     """Runs a deck once in its own folder and returns its time and six node voltages."""
     require_tools()
     rundir = Path(rundir)
-    write_run_folder(rundir, deck, parameters, segments)
+    write_run_folder(rundir, deck, parameters, units)
     env = dict(os.environ, PDK_ROOT=str(pdk_root()))
     with open(rundir / "ngspice.out", "w") as out:
         status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, env=env, stdin=subprocess.DEVNULL,
@@ -219,10 +222,10 @@ def run_deck(parameters, rundir, deck=DECK, segments=()):
     return read_data(rundir / "data.txt", parameters["t_stop"])
 
 
-def simulate(parameters, rundir, deck=DECK, segments=()):
-    data = run_deck(parameters, rundir, deck, segments)
+def simulate(parameters, rundir, deck=DECK, units=()):
+    data = run_deck(parameters, rundir, deck, units)
     figures = step_figures(data, parameters)
-    figures.update(one_pole(data, parameters))
+    figures.update(first_sample(data))
     return figures
 
 
@@ -237,20 +240,15 @@ def step_figures(data, parameters):
             "step_tia": step_tia, "step_in": step_in}
 
 
-def one_pole(data, parameters):
-    """The settle bench's time constant: the one-pole time constant that leaves the part of
-    nc's step still missing at the first sample, counted from the end of the charge pulse."""
+def first_sample(data):
+    """The part of nc's step still missing at the first sample, as a fraction of the step at
+    the second, negative for an overshoot, as the settle bench logs it."""
     time = data[:, 0]
     step = data[:, 5] - data[:, 6]
     first, second = np.interp([T_FIRST, T_SECOND], time, step)
     if second == 0:
         raise CrosscheckError("the charge leaves no step at nc")
-    missing = second - first
-    if missing == 0 or abs(missing) >= abs(second):
-        raise CrosscheckError(f"nc still lacks {missing:.4g} V of {second:.4g} V at the first sample, "
-                              "so no one-pole time constant fits")
-    charged = parameters["t_charge"] + parameters["t_width"]
-    return {"tau": (T_FIRST - charged) / math.log(abs(second / missing)), "missing": missing / second}
+    return {"missing": (second - first) / second, "step_nc": second}
 
 
 # COMPARISON
@@ -264,7 +262,8 @@ def compare(model, simulated, tolerance=TOLERANCE):
     return rows
 
 
-UNITS = {"c_int_eff": ("C_int,eff", "fF", 1e15), "tau": ("tau", "ns", 1e9), "a0": ("abs(A0)", "", 1)}
+UNITS = {"c_int_eff": ("C_int,eff", "fF", 1e15), "missing": ("part of nc's step missing at the first sample", "%", 100),
+         "a0": ("abs(A0)", "", 1)}
 
 
 def table(rows):
@@ -290,7 +289,8 @@ def clear_rundir(rundir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="C_int,eff, tau and A0 of the hand sizing against ngspice at tt")
+    parser = argparse.ArgumentParser(description="C_int,eff, the first-sample settling and A0 of the hand sizing "
+                                     "against ngspice at tt")
     parser.add_argument("--tables", default=str(HERE / "tables"))
     parser.add_argument("--rundir", default=str(RUNDIR))
     parser.add_argument("--deck", default=str(DECK))
@@ -301,7 +301,7 @@ def main(argv=None):
         tables = device_tables.read_tables(args.tables)
         design, fe = model_point(tables, report.build(tables))
         simulated = simulate(deck_parameters(tables["typical"], design, fe), args.rundir, args.deck,
-                             fe["vga"]["segments"])
+                             fe["vga"]["attenuator"])
     except (CrosscheckError, device_tables.TableError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 2

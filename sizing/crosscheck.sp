@@ -1,4 +1,4 @@
-* FIRN front end at tt, charge step against a dark copy for C_int,eff, tau and A0
+* FIRN front end at tt, charge step against a dark copy for C_int,eff, the first-sample settling and A0
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include values.sp
 
@@ -60,7 +60,9 @@ Rload2 nl2 0 {r_load}
 Cnl1 nl1 0 {c_nl1}
 Cnl2 nl2 0 {c_nl2}
 
-* degeneration segments, written by crosscheck.py at code 15
+Rdeg s1 s2 {r_degeneration}
+
+* attenuator units on g1, written by crosscheck.py at code 15
 .include network.sp
 
 * follower onto nc

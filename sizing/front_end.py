@@ -1,28 +1,33 @@
 import math
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
 from device_tables import LOCKED, TableError, mim_scale, mos, mos_range, rppd_scale, vgs_for_current
+from schematic import SchematicError, sizes
 
 Q = 1.602176634e-19
 K_B = 1.380649e-23
 CODES = range(1, 16)
+SCHEMATIC = Path(__file__).resolve().parent.parent / "schematic" / "fe_core.spice"
 
 # Bit timing at 50 Mbit/s, in seconds
 TBIT = 20e-9
 T_RESET = 0.2 * TBIT
 T_WINDOW = 13e-9
-T_FIRST_SAMPLE = 2e-9        # after rst falls
+T_FIRST_SAMPLE = 2e-9        # after rst falls, the settle bench's clamp_delay
 
 # Probe charge of the settle bench: it starts two rst edges after rst starts to fall and lasts
-# 100 ps, and the bench reads nc at the first sample and 1 ns before the bit ends.
+# 100 ps, and the bench reads nc from the first sample to 1 ns before the bit ends, on a 50 ps
+# grid, against the step at that last point.
 CHARGE_START = 0.2e-9
 CHARGE_WIDTH = 0.1e-9
 T_FIRST_AFTER_CHARGE = T_FIRST_SAMPLE - CHARGE_START - CHARGE_WIDTH
 T_SECOND_AFTER_CHARGE = TBIT - T_RESET - 1e-9 - CHARGE_START - CHARGE_WIDTH
+WINDOW_GRID = 50e-12
 
-# cm bench and sizing/segments.py measure the input capacitance at this frequency
+# cm bench and sizing/attenuator.py measure the input capacitance at this frequency
 BENCH_FREQUENCY = 25e6
 
 # Charges, in electrons
@@ -31,22 +36,21 @@ OVERLOAD = 5000
 LINEAR_CHECK = 1500
 
 # Limits of the loop rules. C_int,eff is sized to 4.5 fF against the 5 fF row, the same
-# room for extraction that 105 fF and 0.75 leave against 100 fF and 0.8. The tables stop at
-# L 0.5 um, so the 1 um long VGA tails and follower source are held to the 0.154 V saturation
-# voltage of the 1 um mirror unit (doc/primitives.md, ngspice operating point).
+# room for extraction that 105 fF and 0.75 leave against 100 fF and 0.8. The tails, the
+# follower's source and the vb leg are held to 0.15 V, about the saturation voltage of the
+# bias devices (0.154 V for the 1 um mirror unit, doc/primitives.md).
 RULES = {
     "c_m_top_min": 105e-15,
     "loop_gain_top_max": 0.75,
     "c_m_low_max": 16e-15,
     "c_m_step_max": 10e-15,
     "nc_room_fraction": 0.5,
-    "tau_max": 0.55e-9,
+    "settle_db_min": 30.0,
     "reset_residual_max": 40e-6,
     "c_int_eff_max": 4.5e-15,
     "source_headroom_min": 0.15,
     "load_margin_min": 0.0,
 }
-
 
 # PAPER EQUATIONS
 # Highly-Sensitive Integrating Optical Receiver With Large PIN Photodiode,
@@ -117,7 +121,7 @@ RPPD_EDGE_CAP = 0.025e-15    # F/um, same subcircuit
 # which does not follow the MIM corner, and 5.3 fF from nc and 3.0 fF from in to ground. With
 # few C2 units, mid carries 5.2 fF plus 0.52 fF per C2 unit above C2's drawn MIM instead (same
 # page, c2_units 2 to 8). The nc and in figures of the small arrays are not given there, so
-# the default's are used.
+# the default's are used. The same 1 fF is put on every other MIM of the layout estimate.
 MIM_FRINGE = 1.0e-15
 MID_FIXED = 5.2e-15
 MID_PER_UNIT = 0.52e-15
@@ -126,27 +130,24 @@ DIVIDER_IN_SHUNT = 3.0e-15
 
 # The tables sweep devices with the body on the source. A sqrt body law fitted to ngspice V_SG
 # of sg13_lv_pmos (W 16 um, L 0.13 um, 30 uA, typical) at V_SB of 0.25 to 0.45 V stands in for
-# the pair, cascodes, switches and the vb replica, whose wells are on vdd. It is used at every
-# corner.
+# the pair, cascodes and the vb replica, whose wells are on vdd. It is used at every corner.
 PMOS_GAMMA = 0.28            # V^0.5
 PMOS_PHI = 0.8               # V, 2 phi_F
 
-# The follower's well sits on nc. Its drawn well (lv_device pmos, W 8 um in 4 fingers: 23.7 um2,
-# 19.5 um of edge) on the kit's ddnwpsub diode gives 12.6 fF at 0.8 V reverse (ngspice, typical).
-WELL_CAP = 12.6e-15
+# The follower's well sits on nc. A drawn well of lv_device pmos W 8 um in 4 fingers (23.7 um2,
+# 19.5 um of edge) on the kit's ddnwpsub diode gives 12.6 fF at 0.8 V reverse (ngspice,
+# typical); wider followers are scaled by their width.
+WELL_CAP_PER_UM = 12.6e-15 / 8.0
 
-# Junctions on the pair's sources, the segment switches and nc sit about 0.25 V below the well,
+# Junctions on the pair's sources, the attenuator switches and nc sit near their body's level,
 # nearer the tables' linear sweep (V_DS 10 mV) than their saturated one (0.6 V), so the linear
 # sweep's per-um drain junction stands for every strip there, source strips included.
 JUNCTION_SWEEP = ("lin", 0.13, 0.6)
 
 LOAD_PIECES = 4              # rppd_pair pieces in series on each side
 REPLICA_PIECES = 8           # both sides of the vb replica's rppd_pair in series
-SEGMENT_PIECES = 8           # a degeneration segment is both sides of one rppd_pair
-SEGMENT_L_MIN = 0.5          # um
-SWITCH_SHARE = 0.05          # segment switch resistance against its segment, before trimming
-SWITCH_FINGER_W = 1.0        # um
-DEVICE_MIN_W = 0.15          # um, sg13_lv
+DEGENERATION_PIECES = 4      # each side of the degeneration, both sides in parallel
+ATTENUATOR_SWITCH_L = 0.13   # um, every unit's NMOS switch (sizing/attenuator.py)
 LEAK = 1e-15                 # S on floating nodes, keeps the nodal matrix regular
 
 
@@ -154,69 +155,77 @@ LEAK = 1e-15                 # S on floating nodes, keeps the nodal matrix regul
 
 @dataclass(frozen=True)
 class Design:
-    wn: float = 4.0              # inverter, um
-    wp: float = 8.0
-    length: float = 0.25
-    c1_units: int = 2            # cap_divider
-    c2_units: int = 2
-    mim_unit: float = 2.4        # um side of one MIM unit
+    # read from schematic/fe_core.spice (read_design), in um
+    wn: float
+    wp: float
+    length: float
+    inverter_fingers: int
+    switch_wn: float             # reset transmission gate, main devices
+    switch_wp: float
+    switch_length: float
+    c1_units: int                # cap_divider
+    c2_units: int
+    mim_unit: float
+    mid_switch_wn: float         # transmission gate that clears mid
+    mid_switch_wp: float
+    mid_switch_length: float
+    cc_units: int                # coupling from tia to g1
+    cc_unit: float
+    restore_wn: float            # restore switch on g1
+    restore_wp: float
+    restore_length: float
+    vb_resistor_w: float         # vb replica: rppd_pair, both sides in series from vdd
+    vb_resistor_l: float
+    vb_w: float                  # its PMOS diode, well on vdd
+    vb_length: float
+    vb_leg_w: float              # NMOS leg on ibias that sinks the replica's current
+    vb_leg_length: float
+    vb_cap_units: int
+    vb_cap_unit: float
+    attenuator: tuple            # (side, foot or None, switch width) of units 1 to 15
+    vga_w: float                 # PMOS input pair, each side
+    vga_length: float
+    vga_fingers: int
+    cascode_w: float
+    cascode_length: float
+    cascode_fingers: int
+    load_w: float                # rppd_pair, four pieces a side
+    load_l: float
+    tail_diode_w: float          # pbt, the reference unit of the side-1 tail mirror
+    tail_diode_fingers: int
+    tail_ratio: float
+    tail_w: float                # each tail
+    tail_length: float
+    degeneration_w: float        # rppd_pair, both sides in parallel between the sources
+    degeneration_l: float
+    follower_w: float            # PMOS follower on nc, well on its source
+    follower_length: float
+    follower_source_ref_w: float     # pb diode of the mirror that feeds the follower
+    follower_source_length: float
+    follower_source_ratio: float
+    follower_source_fingers: int
+    hold_units: int              # g2 hold capacitor, to vss
+    hold_unit: float
+    ota_w: float                 # DC loop amplifier input, its gates on nl1 and nl2
+    ota_length: float
+    ota_mirror_w: float
+    ota_mirror_length: float
+    ota_tail_w: float            # on pb, cut outside rst
+    ota_tail_length: float
+    bias_ref_w: float            # ibias diode and the pb leg of its mirror
+    bias_ref_length: float
+    pb_ratio: float
+    pbt_leg_w: float             # NMOS leg on ibias that feeds pbt
+    # not drawn in fe_core
     c_pd: float = 33e-15
     c_wire_in: float = 4e-15
     c_wire_tia: float = 3e-15
     c_wire_int: float = 0.3e-15  # in to tia, from the inverter layout
-    switch_wn: float = 1.0       # reset transmission gate, main devices
-    switch_wp: float = 2.0
-    switch_length: float = 0.13
-    mid_switch_wn: float = 1.0   # transmission gate that clears mid
-    mid_switch_wp: float = 2.0
-    mid_switch_length: float = 0.13
-    cc_units: int = 3            # coupling from tia to g1, same MIM unit
-    restore_wn: float = 1.0      # restore switch on g1
-    restore_wp: float = 2.0
-    restore_length: float = 0.13
-    vb_resistor_w: float = 1.0   # vb replica: rppd_pair, both sides in series from vdd
-    vb_resistor_l: float = 11.9
-    vb_w: float = 5.2            # its PMOS diode, well on vdd
-    vb_length: float = 0.13
-    vb_leg_w: float = 4.0        # NMOS leg that sinks the replica's current
-    vb_leg_length: float = 1.0
-    vb_cap_units: int = 10
-    c_wire_g1: float = 1e-15
-    vga_w: float = 16.0          # PMOS input pair, each side
-    vga_length: float = 0.13
-    vga_fingers: int = 8
-    vga_tail: float = 30e-6      # each side
-    tail_w: float = 48.0         # PMOS tails
-    tail_length: float = 1.0
-    tail_diode_w: float = 16.0   # pbt, the reference unit of the side-1 tail mirror
-    tail_diode_fingers: int = 2
-    c_wire_source: float = 2e-15     # each pair source, routed to 15 segments
-    cascode_w: float = 8.0
-    cascode_length: float = 0.13
-    vga_load_drop: float = 0.30  # I R_L at typical
-    load_w: float = 1.0          # rppd_pair, four pieces a side
-    segment_w: float = 0.5       # rppd of every degeneration segment
-    c_m_low_target: float = 8e-15    # C_M at code 1 and code 15, typical, as sizing/segments.py sized them
-    c_m_top_target: float = 124e-15
-    segments: tuple = ()         # (length um, switch fingers, switch width um), codes 1 to 15
-    ota_w: float = 2.0           # DC loop amplifier input, its gate on nl1
-    ota_length: float = 0.5
-    ota_mirror_w: float = 1.0
-    ota_mirror_length: float = 4.0
-    ota_tail_w: float = 1.0      # on pb, cut outside rst
-    ota_tail_length: float = 10.0
-    hold_units: int = 20         # g2 hold capacitor, to vb
+    c_wire_g1: float = 3e-15     # g1 runs to the 15 attenuator units
+    c_wire_source: float = 1e-15     # each pair source
     c_wire_nl1: float = 2e-15
-    follower_w: float = 8.0      # PMOS follower on nc, well on its source
-    follower_length: float = 0.13
-    follower_current: float = 30e-6
-    follower_source_w: float = 48.0  # PMOS mirror output feeding the follower, L 1 um
-    follower_source_length: float = 1.0
-    follower_source_ref_w: float = 16.0  # its reference unit on pb, two fingers
-    follower_source_fingers: int = 2
-    c_attenuator: float = 10e-15     # post-amplifier input on nc
     c_wire_nc: float = 3e-15
-    dcloop_current: float = 60e-9    # W 1 um, L 10 um on pb against the 16/1 um reference
+    c_attenuator: float = 10e-15     # post-amplifier input on nc
     pa_attenuation: float = 3.0
     pa_offset: float = 0.1       # bases restored to vpa minus this
     pa_tail: float = 40e-6
@@ -227,10 +236,18 @@ class Design:
     cmp_gain: float = 6.0
     cmp_offset: float = 0.1      # preamplifier inputs at vpa minus this
     cmp_latch_average: float = 20e-6
-    bias_current: float = 10e-6
-    bias_legs: int = 6           # mirror legs of 10 uA over the chain, pb and pbt among them
+    bias_current: float = 10e-6  # ibias
+    other_bias_legs: int = 4     # mirror legs of 10 uA for the rest of the chain
     pedestal_tia: float = 30e-3  # pedestal budget at tia
     layout: bool = True          # False drops what only the layout adds (schematic_level)
+
+
+def read_design(path=SCHEMATIC, **others):
+    """The drawn fe_core as a Design; others set what the schematic does not draw."""
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"{path}: no such schematic")
+    return Design(**sizes(path.read_text()), **others)
 
 
 def schematic_level(design):
@@ -238,6 +255,22 @@ def schematic_level(design):
     parasitic and no wiring."""
     return replace(design, layout=False, c_wire_in=0.0, c_wire_tia=0.0, c_wire_int=0.0, c_wire_g1=0.0,
                    c_wire_source=0.0, c_wire_nl1=0.0, c_wire_nc=0.0)
+
+
+def bias_currents(design):
+    """Currents of the fe_core mirrors from ibias, at their width ratios. The loop amplifier's
+    tail is longer than the pb diode, so its figure is a W/L ratio and only an estimate."""
+    ibias = design.bias_current
+    pb = ibias * design.pb_ratio
+    pbt = ibias * design.pbt_leg_w / design.bias_ref_w
+    return {
+        "ibias": ibias, "pb": pb, "pbt": pbt,
+        "vb": ibias * design.vb_leg_w / design.bias_ref_w,
+        "tail": pbt * design.tail_ratio,
+        "follower": pb * design.follower_source_ratio,
+        "dcloop": pb * (design.ota_tail_w / design.ota_tail_length)
+        / (design.follower_source_ref_w / design.follower_source_length),
+    }
 
 
 # PASSIVES
@@ -253,23 +286,18 @@ def rppd_piece(length, width):
     return RPPD_SHEET * length / (width + RPPD_DW) + 2 * RPPD_HEAD / width
 
 
-def rppd_piece_length(resistance, width):
-    return (resistance - 2 * RPPD_HEAD / width) * (width + RPPD_DW) / RPPD_SHEET
-
-
 def rppd_piece_cap(length, width):
     """Parasitic of one piece to the substrate, both ends together."""
     return (RPPD_AREA_CAP * (length + RPPD_LHEAD) * width
             + 2 * RPPD_EDGE_CAP * (length + RPPD_LHEAD + width))
 
 
-def load_length(design):
-    """Piece length of the rppd_pair load, on the 0.01 um grid."""
-    return round(rppd_piece_length(design.vga_load_drop / design.vga_tail / LOAD_PIECES, design.load_w), 2)
-
-
 def load_resistance(design):
-    return LOAD_PIECES * rppd_piece(load_length(design), design.load_w)
+    return LOAD_PIECES * rppd_piece(design.load_l, design.load_w)
+
+
+def degeneration_resistance(design):
+    return DEGENERATION_PIECES * rppd_piece(design.degeneration_l, design.degeneration_w) / 2
 
 
 # INVERTER
@@ -342,7 +370,6 @@ def switch_side(corner, wn, wp, length):
 def reset_switch(corner, design, node):
     return transmission_gate(corner, design.switch_wn, design.switch_wp, design.switch_length, node)
 
-
 # VGA
 
 def body_shift(v_sb):
@@ -371,21 +398,17 @@ def junction(corner, device="pmos"):
     return float(mos(corner, device, length, mode, vgs, "cjd"))
 
 
-def long_pmos(corner, width, length, current):
-    """A PMOS longer than the tables' 0.5 um, read from the 0.5 um sweep with its gds scaled by
-    the length. Junction and overlap do not depend on the length."""
-    short = 0.5
-    vsg = vgs_for_current(corner, "pmos", short, "sat", current / width)
-    return {"gds": width * float(mos(corner, "pmos", short, "sat", vsg, "gds")) * short / length,
-            "overlap": float(mos(corner, "pmos", short, "sat", vsg, "cgdol"))}
+def pmos_at(corner, width, length, current):
+    """gds, overlap per um and V_SG of a PMOS in saturation with its source on its well."""
+    vsg = vgs_for_current(corner, "pmos", length, "sat", current / width)
+    return {"gds": width * float(mos(corner, "pmos", length, "sat", vsg, "gds")),
+            "gm": width * float(mos(corner, "pmos", length, "sat", vsg, "gm")),
+            "overlap": float(mos(corner, "pmos", length, "sat", vsg, "cgdol")), "vsg": vsg}
 
 
 def vga_bias(corner, design, typical):
-    # Segments and targets do not move the bias, so designs that differ only there share it.
-    if ("bias_key", design) not in corner.cache:
-        corner.cache[("bias_key", design)] = ("vga_bias", replace(design, segments=(), c_m_low_target=0.0,
-                                                                  c_m_top_target=0.0))
-    memo = corner.cache[("bias_key", design)]
+    # The attenuator does not move the bias, so designs that differ only there share it.
+    memo = ("vga_bias", replace(design, attenuator=()))
     if memo not in corner.cache:
         corner.cache[memo] = solve_vga_bias(corner, design, typical)
     return corner.cache[memo]
@@ -395,16 +418,20 @@ def replica(corner, design, typical):
     """vb from its replica: the tail's drop on rppd below vdd, then a PMOS diode at about the
     pair's current density with the same source-to-well voltage."""
     vdd = corner.vdd
+    current = bias_currents(design)["vb"]
     r_replica = REPLICA_PIECES * rppd_piece(design.vb_resistor_l, design.vb_resistor_w) * rppd_scale(corner, typical)
-    top = vdd - design.bias_current * r_replica
-    vsg = vgs_for_current(corner, "pmos", design.vb_length, "diode", design.bias_current / design.vb_w)
-    return {"vb": top - vsg - body_shift(vdd - top), "replica_top": top, "r_replica": r_replica}
+    top = vdd - current * r_replica
+    vsg = vgs_for_current(corner, "pmos", design.vb_length, "diode", current / design.vb_w)
+    return {"vb": top - vsg - body_shift(vdd - top), "replica_top": top, "r_replica": r_replica,
+            "current": current}
 
 
 def solve_vga_bias(corner, design, typical):
     """Operating point of the PMOS pair, its tails, cascodes and load, and the follower on nc,
     with the inputs restored to vb and the pair balanced by the DC loop."""
-    vdd, tail = corner.vdd, design.vga_tail
+    vdd = corner.vdd
+    currents = bias_currents(design)
+    tail = currents["tail"]
     rep = replica(corner, design, typical)
     vb = rep["vb"]
     cj = junction(corner)
@@ -423,13 +450,18 @@ def solve_vga_bias(corner, design, typical):
     pair_dummies = 2 * 2 * w / design.vga_fingers * (cj + pair("cgdol") / w)
 
     # tails, gates on pbt; the side-1 mirror's two dummies have both strips on s1
-    tails = long_pmos(corner, design.tail_w, design.tail_length, tail)
+    tails = pmos_at(corner, design.tail_w, design.tail_length, tail)
     tail_side = design.tail_w * (cj + tails["overlap"])
     tail_dummies = 2 * 2 * design.tail_diode_w / design.tail_diode_fingers * (cj + tails["overlap"])
-    c_s2 = tail_side + w * cj + design.c_wire_source
+
+    # degeneration, both sides of an rppd_pair in parallel, its parasitic split between the ends
+    r_degeneration = degeneration_resistance(design) * rppd_scale(corner, typical)
+    c_degeneration = 2 * DEGENERATION_PIECES * rppd_piece_cap(design.degeneration_l, design.degeneration_w)
+    c_s2 = tail_side + w * cj + design.c_wire_source + c_degeneration / 2
     c_s1 = c_s2 + tail_dummies + pair_dummies
 
-    # cascodes, gates on vss; between them and the pair sit the pair's drains
+    # cascodes, gates on vss; between them and the pair sit the pair's drains and the
+    # cascodes' end dummies
     lc = design.cascode_length
     drain, vsg_cascode = pmos_source_below_well(corner, lc, tail / design.cascode_w, 0.0)
 
@@ -438,60 +470,56 @@ def solve_vga_bias(corner, design, typical):
 
     gm_cascode = cascode("gm")
     c_cascode = cascode("cjd") + cascode("cgdol") + cascode("cgd")
-    c_drain = pair("cjd") + cascode("cjd") + cascode("cgg") - cascode("cgd") + cascode("cgsol")
+    cascode_dummies = 2 * 2 * design.cascode_w / design.cascode_fingers * (cj + cascode("cgdol") / design.cascode_w)
+    c_drain = (pair("cjd") + cascode("cjd") + cascode("cgg") - cascode("cgd") + cascode("cgsol")
+               + cascode_dummies)
 
     # load
     r_load = load_resistance(design) * rppd_scale(corner, typical)
-    c_load = LOAD_PIECES * rppd_piece_cap(load_length(design), design.load_w)
+    c_load = LOAD_PIECES * rppd_piece_cap(design.load_l, design.load_w)
     nl = tail * r_load
 
     # follower and its source, a mirror output whose two dummies sit on nc
-    lf = design.follower_length
-    vsg_follower = vgs_for_current(corner, "pmos", lf, "sat", design.follower_current / design.follower_w)
-    gm_follower = design.follower_w * float(mos(corner, "pmos", lf, "sat", vsg_follower, "gm"))
-    gds_follower = design.follower_w * float(mos(corner, "pmos", lf, "sat", vsg_follower, "gds"))
-    c_follower_gs = design.follower_w * float(mos(corner, "pmos", lf, "sat", vsg_follower, "cgg")
-                                              - mos(corner, "pmos", lf, "sat", vsg_follower, "cgd")
-                                              + mos(corner, "pmos", lf, "sat", vsg_follower, "cgsol"))
-    c_follower_gd = design.follower_w * float(mos(corner, "pmos", lf, "sat", vsg_follower, "cgd")
-                                              + mos(corner, "pmos", lf, "sat", vsg_follower, "cgdol"))
-    c_follower_well = ((WELL_CAP if design.layout else 0.0)
-                       + design.follower_w * float(mos(corner, "pmos", lf, "sat", vsg_follower, "cjd")))
-    feed = long_pmos(corner, design.follower_source_w, design.follower_source_length, design.follower_current)
-    feed_strips = design.follower_source_w + 2 * 2 * design.follower_source_ref_w / design.follower_source_fingers
+    lf, wf, follower_current = design.follower_length, design.follower_w, currents["follower"]
+    vsg_follower = vgs_for_current(corner, "pmos", lf, "sat", follower_current / wf)
+
+    def follower(name):
+        return wf * float(mos(corner, "pmos", lf, "sat", vsg_follower, name))
+
+    gm_follower, gds_follower = follower("gm"), follower("gds")
+    c_follower_gs = follower("cgg") - follower("cgd") + follower("cgsol")
+    c_follower_gd = follower("cgd") + follower("cgdol")
+    c_follower_well = (WELL_CAP_PER_UM * wf if design.layout else 0.0) + follower("cjd")
+    feed_w = design.follower_source_ref_w * design.follower_source_ratio
+    feed = pmos_at(corner, feed_w, design.follower_source_length, follower_current)
+    feed_strips = feed_w + 2 * 2 * design.follower_source_ref_w / design.follower_source_fingers
     c_source = feed_strips * (cj + feed["overlap"])
     g_out = gds_follower + feed["gds"]
     nc = nl + vsg_follower
 
-    # loop amplifier input on nl1; its tail is cut during integration, so it is taken off
+    # loop amplifier input on each load node; its tail is cut during integration
     lo = design.ota_length
     c_ota = design.ota_w * float(mos(corner, "pmos", lo, "sat", 0.2, "cgg")
                                  + mos(corner, "pmos", lo, "sat", 0.2, "cgsol")
                                  + mos(corner, "pmos", lo, "sat", 0.2, "cgdol"))
 
-    # segment switches: gate on vss, source near the pair's sources
-    vsg_switch = source - body_shift(vdd - source)
-    r_switch_um = 1 / float(mos(corner, "pmos", 0.13, "lin", vsg_switch, "gds"))
-    switch_strip = cj + float(mos(corner, "pmos", 0.13, "lin", vsg_switch, "cgdol"))
-    switch_channel = float(mos(corner, "pmos", 0.13, "lin", vsg_switch, "cgg")) / 2
-
     # g1
     restore = transmission_gate(corner, design.restore_wn, design.restore_wp, design.restore_length, vb)
-    c_c = mim(corner, design.cc_units, design.mim_unit, design.layout)
+    c_c = mim(corner, design.cc_units, design.cc_unit, design.layout)
 
     bias = {
-        "vb": vb, "replica_top": rep["replica_top"], "r_replica": rep["r_replica"],
+        "vb": vb, "replica_top": rep["replica_top"], "r_replica": rep["r_replica"], "tail_current": tail,
         "source": source, "vsg": source - vb, "eta": body_ratio(vdd - source), "gm": gm,
         "gds": pair("gds"), "gds_tail": tails["gds"], "vdsat": 2 * tail / gm, "c_gs": c_gs, "c_gd": c_gd,
         "c_s1": c_s1, "c_s2": c_s2, "c_tail": tail_side, "c_pair_source": w * cj,
+        "r_degeneration": r_degeneration, "c_degeneration": c_degeneration,
         "drain": drain, "gm_cascode": gm_cascode, "eta_cascode": body_ratio(vdd - drain), "gds_cascode": cascode("gds"),
         "vdsat_cascode": 2 * tail / gm_cascode, "c_cascode": c_cascode, "c_drain": c_drain,
         "r_load": r_load, "c_load": c_load, "nl": nl,
         "vsg_follower": vsg_follower, "gm_follower": gm_follower, "g_out": g_out,
         "a_follower": gm_follower / (gm_follower + g_out), "nc": nc,
         "c_follower_gs": c_follower_gs, "c_follower_gd": c_follower_gd, "c_follower_well": c_follower_well,
-        "c_source": c_source, "c_ota": c_ota, "r_switch_um": r_switch_um,
-        "switch_strip": switch_strip, "switch_channel": switch_channel,
+        "c_source": c_source, "c_ota": c_ota,
         "c_restore": restore["c_side"], "c_c": c_c,
         "tail_vsd": vdd - source, "source_vsd": vdd - nc, "vb_leg": vb,
         "room": tail * r_load * gm_follower / (gm_follower + g_out),
@@ -542,11 +570,12 @@ def vga_dc(bias):
     return np.linalg.solve(cond, drive), np.linalg.solve(cond, across)
 
 
-def pair_gain(bias, design, g_d):
+def pair_gain(bias, design, g_d, c_attenuator=0.0):
     """Transconductance of the degenerated pair from g1 into nl1, the capacitance on g1 and
     the coupling from tia, from the DC solution of the VGA's nodes with g1 at 1 V. The sources
     follow g1 in part and the pair's drains move against it, so the gate-source capacitance
-    loads g1 by what the sources leave and the gate-drain capacitance by the Miller factor."""
+    loads g1 by what the sources leave and the gate-drain capacitance by the Miller factor.
+    c_attenuator is what the gain code hangs on g1 at low frequency."""
     index = {name: k for k, name in enumerate(VGA_NODES)}
     base, across = bias["dc"] if "dc" in bias else vga_dc(bias)
     # g_d between the sources is a rank-one change of the undegenerated solution
@@ -554,7 +583,7 @@ def pair_gain(bias, design, g_d):
     v = base - g_d * (base[s1] - base[s2]) / (1 + g_d * (across[s1] - across[s2])) * across
     follow, miller, a_pair = float(v[index["s1"]]), float(v[index["d1"]]), -float(v[index["nl1"]])
     c_g1 = (bias["c_gs"] * (1 - follow) + bias["c_gd"] * (1 - miller) + bias["c_restore"]
-            + design.c_wire_g1)
+            + design.c_wire_g1 + c_attenuator)
     c_c = bias["c_c"]
     a_cc = c_c / (c_c + c_g1)
     a1 = a_cc * a_pair * bias["a_follower"]
@@ -562,110 +591,73 @@ def pair_gain(bias, design, g_d):
             "a_cc": a_cc, "a_pair": a_pair, "a1": a1}
 
 
-# DEGENERATION SEGMENTS
+# GAIN-CODE ATTENUATOR
 
-def segment_conductance(segment, design, corner, typical, bias):
-    length, fingers, switch_w = segment
-    resistor = SEGMENT_PIECES * rppd_piece(length, design.segment_w) * rppd_scale(corner, typical)
-    return 1 / (resistor + bias["r_switch_um"] / switch_w)
+def attenuator_switch(corner):
+    """Per-um figures of the units' NMOS switches: on conductance and half the channel with the
+    gate at vdd, and a drain or source strip (junction and overlap). The tables stop below
+    vdd at slow and fast and start at 0.2 V, so the on switch is read at the table's top and the
+    off strip's overlap at its least V_GS."""
+    memo = ("attenuator_switch",)
+    if memo not in corner.cache:
+        low, high = mos_range(corner, "nmos", ATTENUATOR_SWITCH_L, "lin")
+        on = min(corner.vdd, high)
+
+        def lin(vgs, name):
+            return float(mos(corner, "nmos", ATTENUATOR_SWITCH_L, "lin", vgs, name))
+
+        corner.cache[memo] = {"g_on": lin(on, "gds"), "channel": lin(on, "cgg") / 2,
+                              "strip": junction(corner, "nmos") + lin(low, "cgdol"), "vgs_on": on}
+    return corner.cache[memo]
 
 
-def degeneration(corner, design, typical, code):
-    """Conductance between the pair's sources with segments 1 to code switched in."""
-    if len(design.segments) != 15:
-        raise ValueError("the design holds no degeneration segments (run with_segments)")
-    bias = vga_bias(corner, design, typical)
-    return sum(segment_conductance(s, design, corner, typical, bias) for s in design.segments[:code])
-
-
-def segment_network(corner, design, typical, bias, code):
-    """Each segment as two halves of four rppd pieces, each half a T of its resistance around
-    its substrate capacitance, and the switch between them with its strips (and, when on, half
-    its channel) on each side. The switch's end dummies sit on its source strip."""
+def attenuator_network(corner, design, code):
+    """Each unit as its MIM from g1 to u, the switch from u to vss (or to w for a unit split in
+    two MIMs, whose second MIM runs from w to vss), and the strips on u and w. Code k takes
+    units 1 to k off g1, so their switches are open. The split units' end dummies have both
+    strips on w."""
+    switch = attenuator_switch(corner)
     network = []
-    for k, (length, fingers, switch_w) in enumerate(design.segments, 1):
-        on = k <= code
-        strip = switch_w * (bias["switch_strip"] + (bias["switch_channel"] if on else 0.0))
-        dummies = 2 * 2 * switch_w / fingers * bias["switch_strip"]
-        network.append({
-            "r_half": SEGMENT_PIECES / 2 * rppd_piece(length, design.segment_w) * rppd_scale(corner, typical),
-            "c_half": SEGMENT_PIECES / 2 * rppd_piece_cap(length, design.segment_w),
-            "c_a": strip, "c_b": strip + dummies,
-            "g_switch": switch_w / bias["r_switch_um"] if on else 0.0,
-        })
+    for k, (side, foot, switch_w) in enumerate(design.attenuator, 1):
+        on = k > code
+        channel = switch_w * switch["channel"] if on else 0.0
+        unit = {"c_top": mim(corner, 1, side, design.layout), "c_u": switch_w * switch["strip"] + channel,
+                "g_switch": switch_w * switch["g_on"] if on else 0.0, "split": foot is not None, "c_w": 0.0}
+        if foot is not None:
+            unit["c_w"] = mim(corner, 1, foot, design.layout) + 3 * switch_w * switch["strip"] + channel
+        network.append(unit)
     return network
 
 
-def segment_for(conductance, r_switch_um, design):
-    """Length and switch of one segment. The switch takes about SWITCH_SHARE of the segment in
-    an even number of fingers, the length is rounded down to the 0.01 um grid, and the finger
-    width is then trimmed on the same grid so that the segment keeps its conductance."""
-    if conductance <= 0:
-        raise ValueError(f"segment conductance {conductance:.3g} S is not positive")
-    total = 1 / conductance
-    wanted = r_switch_um / (SWITCH_SHARE * total)
-    fingers = max(2, 2 * math.ceil(wanted / (2 * SWITCH_FINGER_W)))
-    nominal_w = max(wanted, 2 * DEVICE_MIN_W) if fingers == 2 else fingers * SWITCH_FINGER_W
-    piece = (total - r_switch_um / nominal_w) / SEGMENT_PIECES
-    length = max(math.floor(rppd_piece_length(piece, design.segment_w) * 100 + 1e-6) / 100, SEGMENT_L_MIN)
-    left = total - SEGMENT_PIECES * rppd_piece(length, design.segment_w)
-    if left <= 0:
-        raise ValueError(f"a segment of {total:.0f} ohm is shorter than the least rppd length")
-    switch_w = r_switch_um / left
-    fingers = max(fingers, 2 * math.ceil(switch_w / (2 * SWITCH_FINGER_W)))
-    finger_w = round(switch_w / fingers, 2)
-    if finger_w < DEVICE_MIN_W:
-        raise ValueError(f"segment switch fingers of {switch_w / fingers:.3f} um are below the kit's least width")
-    return (length, fingers, round(finger_w * fingers, 2))
+def series(a, b):
+    return a * b / (a + b)
 
 
-def c_m_at(typical, design, g_d, bias, fixed):
-    """abs(C_M) at typical for a degeneration conductance."""
-    gain = pair_gain(bias, design, g_d)
-    return c_m_magnitude(fixed["c_eq"], fixed["c_sh"], fixed["a0"], gain["a1"])
-
-
-def solve_segments(design, typical):
-    """Segments for C_M steps of equal size at typical, from the code 1 target to the code 15
-    target. Each code's total conductance is found by bisection, and the next segment is
-    sized from the conductance the drawn segments before it give, so rounding never adds up."""
-    bias = vga_bias(typical, design, typical)
-    fixed = divider_figures(typical, design)
-    fixed["a0"] = inverter(typical, design)["a0"]
-    top = c_m_at(typical, design, 1e3, bias, fixed)
-    targets = np.linspace(design.c_m_low_target, design.c_m_top_target, 15)
-    if targets[-1] >= top:
-        raise ValueError(f"C_M of {targets[-1] * 1e15:.1f} fF is beyond the pair's {top * 1e15:.1f} fF")
-    if c_m_at(typical, design, 1e-9, bias, fixed) >= targets[0]:
-        raise ValueError("C_M at code 1 is above its target with no degeneration")
-    segments, drawn = [], 0.0
-    for target in targets:
-        low, high = math.log(1e-9), math.log(1e3)
-        for _ in range(60):
-            middle = (low + high) / 2
-            if c_m_at(typical, design, math.exp(middle), bias, fixed) < target:
-                low = middle
-            else:
-                high = middle
-        segment = segment_for(math.exp((low + high) / 2) - drawn, bias["r_switch_um"], design)
-        segments.append(segment)
-        drawn += segment_conductance(segment, design, typical, typical, bias)
-    return tuple(segments)
-
-
-def with_segments(design, typical):
-    return replace(design, segments=solve_segments(replace(design, segments=()), typical))
+def attenuator_load(network):
+    """Capacitance the units hang on g1 at low frequency, where a closed switch is a short."""
+    total = 0.0
+    for unit in network:
+        if not unit["g_switch"]:
+            total += series(unit["c_top"], unit["c_u"])
+        elif unit["split"]:
+            total += series(unit["c_top"], unit["c_u"] + unit["c_w"])
+        else:
+            total += unit["c_top"]
+    return total
 
 
 def vga(corner, design, typical, code):
-    """Gain magnitude from tia to nc at a code, and the degeneration network; code 0 turns the
-    tails off."""
+    """Gain magnitude from tia to nc at a code, the attenuator's network and the degeneration;
+    code 0 turns the tails off."""
     bias = vga_bias(corner, design, typical)
+    network = attenuator_network(corner, design, code)
+    c_units = attenuator_load(network)
+    g_d = 1 / bias["r_degeneration"]
     if code == 0:
-        return dict(bias, a1=0.0, g_pair=0.0, g_d=0.0, segments=[])
-    g_d = degeneration(corner, design, typical, code)
-    return dict(bias, g_d=g_d, segments=segment_network(corner, design, typical, bias, code),
-                **pair_gain(bias, design, g_d))
+        gain = {"a1": 0.0, "g_pair": 0.0, "c_g1": bias["c_restore"] + design.c_wire_g1 + c_units, "a_cc": 0.0}
+    else:
+        gain = pair_gain(bias, design, g_d, c_units)
+    return dict(bias, g_d=g_d, attenuator=network, c_units=c_units, **gain)
 
 
 # FRONT END
@@ -732,7 +724,7 @@ def solve_front_end(corner, design, typical, code):
              "c_follower_gs": gain["c_follower_gs"], "c_nc": c_nc}
     result = {
         "code": code, "a0": a0, "a1": a1, "c_eq": c_eq, "c_sh": c_sh, "c_in": c_in, "c_t": c_t,
-        "c_f": c_f, "c_o": c_o, "c_c": nodes["c_c"], "c_g1": gain.get("c_g1", 0.0), "c_nl1": c_nl1, "c_nc": c_nc,
+        "c_f": c_f, "c_o": c_o, "c_c": nodes["c_c"], "c_g1": gain["c_g1"], "c_nl1": c_nl1, "c_nc": c_nc,
         "c1": div["c1"], "c2": div["c2"], "c_total": total, "c_m": c_m,
         "loop_gain": loop_gain(c_eq, a0, a1, total),
         "c_int_eff": eq2_c_int_eff(c_in, c_m, c_f, -a0),
@@ -763,13 +755,13 @@ NODES = ("in", "tia", "g1", "nc", "mid") + VGA_NODES
 
 def nodal_network(inv, gain, nodes):
     """Capacitance and conductance matrices of in, tia, g1, nc, mid and the VGA's nodes with
-    the reset open, followed by the degeneration segments node by node. The follower is a
-    transconductance from nl1 into nc."""
+    the reset open, followed by the attenuator's unit nodes (u, and w of a split unit). The
+    follower is a transconductance from nl1 into nc."""
     index = {name: k for k, name in enumerate(NODES)}
     IN, TIA, G1, NC, MID = range(5)
     S1, S2, D1, D2, NL1, NL2 = (index[name] for name in VGA_NODES)
-    segments = gain["segments"]
-    size = len(NODES) + 4 * len(segments)
+    units = gain["attenuator"]
+    size = len(NODES) + sum(2 if unit["split"] else 1 for unit in units)
     cap = np.zeros((size, size))
     cond = np.zeros((size, size))
 
@@ -808,48 +800,54 @@ def nodal_network(inv, gain, nodes):
     else:
         for node in (NL1, NL2):
             branch(cond, node, None, 1 / gain["r_load"])
-    for k, segment in enumerate(segments):
-        first, a, b, second = len(NODES) + 4 * k + np.arange(4)
-        half = 2 / segment["r_half"]
-        branch(cond, S1, first, half)
-        branch(cond, first, a, half)
-        branch(cond, b, second, half)
-        branch(cond, second, S2, half)
-        branch(cap, first, None, segment["c_half"])
-        branch(cap, second, None, segment["c_half"])
-        branch(cap, a, None, segment["c_a"])
-        branch(cap, b, None, segment["c_b"])
-        if segment["g_switch"]:
-            branch(cond, a, b, segment["g_switch"])
+    branch(cond, S1, S2, gain["g_d"])
+
+    floating = [IN, G1, MID, S1, S2, D1, D2]
+    node = len(NODES)
+    for unit in units:
+        u = node
+        branch(cap, G1, u, unit["c_top"])
+        branch(cap, u, None, unit["c_u"])
+        if unit["split"]:
+            w = node + 1
+            branch(cap, w, None, unit["c_w"])
+            branch(cond, u, w, unit["g_switch"])
+            floating += [u, w]
+            node += 2
+        else:
+            branch(cond, u, None, unit["g_switch"])
+            floating.append(u)
+            node += 1
 
     cond[NC, NC] += gain["gm_follower"] + gain["g_out"]
     cond[NC, NL1] -= gain["gm_follower"]
-    # in, g1 and mid have no DC path with the switches open, nor have the sources and drains
-    # with the tails off
-    for node in (IN, G1, MID, S1, S2, D1, D2):
+    # in, g1, mid and the open units have no DC path with the switches open, nor have the
+    # sources and drains with the tails off
+    for node in floating:
         branch(cond, node, None, LEAK)
     return cap, cond
 
 
 def settling(inv, gain, nodes):
-    """The one-pole time constant that the settle bench gives, from the nodal model's response
-    at nc to its probe charge, and the slowest pole (its time constant, real and imaginary parts
-    and quality factor), the slowest complex pair and the charge-to-voltage ratio at tia, which
-    is C_int,eff by simulation."""
+    """The settle bench's figures from the nodal model's response at nc to its probe charge:
+    the part of the step still missing at the first sample and the largest part missing on
+    the bench's grid up to the second, each as a fraction of the step at the second (negative
+    for an overshoot), and that largest part in dB. Also the slowest pole (its time constant,
+    real and imaginary parts and quality factor), the slowest complex pair and the
+    charge-to-voltage ratio at tia, which is C_int,eff by simulation."""
     IN, TIA, NC = NODES.index("in"), NODES.index("tia"), NODES.index("nc")
     cap, cond = nodal_network(inv, gain, nodes)
     modes = charge_response(cap, cond, IN, NC)
     values = modes[0]
     if any(p.real > 1e3 for p in values):
-        return {"tau": float("inf"), "missing": float("nan"), "pole_tau": float("inf"),
-                "pole_real": float("nan"), "pole_imag": float("nan"), "pole_q": float("nan"),
-                "ring_real": float("nan"), "ring_q": float("nan"), "c_int_eff_nodal": float("nan"),
-                "modes": None}
+        nan = float("nan")
+        return {"missing": nan, "window_missing": nan, "window_time": nan, "settle_db": nan,
+                "pole_tau": float("inf"), "pole_real": nan, "pole_imag": nan, "pole_q": nan,
+                "ring_real": nan, "ring_q": nan, "c_int_eff_nodal": nan, "modes": None}
     signal = [p for p in values if abs(p.real) > 1e3]
     slowest = min(signal, key=lambda p: abs(p.real))
     pairs = [p for p in signal if p.imag > 1e-6 * abs(p)]
     ring = min(pairs, key=lambda p: abs(p.real)) if pairs else None
-    tau, missing = one_pole(nc_after_charge(modes, T_SECOND_AFTER_CHARGE), nc_after_charge(modes, T_FIRST_AFTER_CHARGE))
 
     # Final value of a charge step into in: s (G + sC)^-1 at an s far below the signal
     # poles and far above the leaks.
@@ -857,11 +855,13 @@ def settling(inv, gain, nodes):
     step = np.zeros(len(cap))
     step[IN] = 1e-15
     final = s * np.linalg.solve(cond + s * cap, step)
-    return {"tau": tau, "missing": missing, "pole_tau": 1 / abs(slowest.real), "pole_real": float(slowest.real),
-            "pole_imag": abs(float(slowest.imag)), "pole_q": quality(slowest),
-            "ring_real": float(ring.real) if ring is not None else float("nan"),
-            "ring_q": quality(ring) if ring is not None else float("nan"),
-            "c_int_eff_nodal": 1e-15 / abs(final[TIA]), "modes": modes}
+    result = {"pole_tau": 1 / abs(slowest.real), "pole_real": float(slowest.real),
+              "pole_imag": abs(float(slowest.imag)), "pole_q": quality(slowest),
+              "ring_real": float(ring.real) if ring is not None else float("nan"),
+              "ring_q": quality(ring) if ring is not None else float("nan"),
+              "c_int_eff_nodal": 1e-15 / abs(final[TIA]), "modes": modes}
+    result.update(window(modes))
+    return result
 
 
 def charge_response(cap, cond, source, probe, width=CHARGE_WIDTH):
@@ -879,26 +879,33 @@ def charge_response(cap, cond, source, probe, width=CHARGE_WIDTH):
 
 
 def nc_after_charge(modes, time):
-    """The probe node at a time after the end of the charge."""
+    """The probe node at times after the end of the charge."""
     values, weights = modes
-    return float(np.real(np.sum(weights * np.exp(values * time))))
+    times = np.atleast_1d(np.asarray(time, float))
+    samples = np.real(np.exp(np.outer(times, values)) @ weights)
+    return float(samples[0]) if np.ndim(time) == 0 else samples
 
 
-def one_pole(full, first, after=T_FIRST_AFTER_CHARGE):
-    """The one-pole time constant that leaves the missing part of the step at the first sample,
-    and that part as a fraction of the step (negative for an overshoot). None fits, and the
-    time constant is inf, where the missing part is as large as the step."""
+def window(modes, first=T_FIRST_AFTER_CHARGE, second=T_SECOND_AFTER_CHARGE, grid=WINDOW_GRID):
+    """The settle bench's reading of a response: the step at the second sample, the part still
+    missing at the first, and the largest part missing on the grid from the first sample to
+    the second, with its time after the charge and in dB. Missing parts are fractions of the
+    step, negative for an overshoot; nothing missing anywhere reads inf dB."""
+    times = first + grid * np.arange(int(math.floor((second - first) / grid + 1e-6)) + 1)
+    full = nc_after_charge(modes, second)
     if full == 0:
-        return float("inf"), float("nan")
-    missing = (full - first) / full
-    if abs(missing) >= 1:
-        return float("inf"), missing
-    return after / math.log(1 / abs(missing)), missing
+        nan = float("nan")
+        return {"full": 0.0, "missing": nan, "window_missing": nan, "window_time": nan, "settle_db": nan}
+    left = (full - nc_after_charge(modes, times)) / full
+    worst = int(np.argmax(np.abs(left)))
+    settle_db = -20 * math.log10(abs(left[worst])) if left[worst] else float("inf")
+    return {"full": full, "missing": float(left[0]), "window_missing": float(left[worst]),
+            "window_time": float(times[worst]), "settle_db": settle_db}
 
 
 def input_capacitance(fe, frequency=BENCH_FREQUENCY):
     """Capacitance into in at a frequency with the reset open, from the nodal model, as the
-    cm bench and sizing/segments.py measure it."""
+    cm bench and sizing/attenuator.py measure it."""
     cap, cond = nodal_network(fe["inverter"], fe["vga"], fe["nodes"])
     drive = np.zeros(len(cap))
     drive[NODES.index("in")] = 1.0
@@ -936,7 +943,7 @@ def delay_for_rejection(fe, rejection_db=30.0, step=10e-12):
         return float("inf")
     times = np.arange(0.0, T_SECOND_AFTER_CHARGE + step / 2, step)
     full = nc_after_charge(fe["modes"], T_SECOND_AFTER_CHARGE)
-    left = np.array([abs(full - nc_after_charge(fe["modes"], t)) for t in times]) / abs(full)
+    left = np.abs(full - nc_after_charge(fe["modes"], times)) / abs(full)
     above = np.nonzero(left > 10 ** (-rejection_db / 20))[0]
     if len(above) and above[-1] == len(times) - 1:
         return float("inf")
@@ -985,7 +992,7 @@ def linear_response(cap, cond, start, time):
     return state, 1 / min(decaying)
 
 
-def choose_switch(corner, design, typical, widths=np.arange(1.0, 12.01, 0.5)):
+def choose_switch(corner, design, typical, widths=np.arange(0.5, 12.01, 0.5)):
     """Smallest NMOS width (PMOS twice as wide) that meets the residual at this corner, or
     the widest tried, whose residual the reset table then shows."""
     for width in widths:
@@ -998,7 +1005,7 @@ def choose_switch(corner, design, typical, widths=np.arange(1.0, 12.01, 0.5)):
 # NOISE
 
 def cds_weight(f, tau, window=T_WINDOW):
-    """CDS transfer squared times the single-pole bandwidth of the TIA."""
+    """CDS transfer squared times a single-pole bandwidth, the TIA's slowest pole."""
     return 4 * np.sin(np.pi * f * window) ** 2 / (1 + (2 * np.pi * f * tau) ** 2)
 
 
@@ -1010,7 +1017,7 @@ def enc_electrons(fe, corner, window=T_WINDOW):
     gamma = inv["sid"] / (4 * K_B * corner.temp_k * inv["gm"])
     f = np.logspace(3, 11.5, 4000)
     thermal_psd = eq4_current_noise_psd(f, gamma, fe["c_in"], fe["c_f"], fe["c_m"], inv["gm"], corner.temp_k)
-    weight = cds_weight(f, fe["tau"], window) / (2 * np.pi * f) ** 2
+    weight = cds_weight(f, fe["pole_tau"], window) / (2 * np.pi * f) ** 2
     thermal = np.trapezoid(thermal_psd * weight, f)
     flicker_psd = inv["sfl"] / f * (2 * np.pi * f * c_noise / inv["gm"]) ** 2
     flicker = np.trapezoid(flicker_psd * weight, f)
@@ -1020,14 +1027,25 @@ def enc_electrons(fe, corner, window=T_WINDOW):
 
 # RULES
 
+def unreadable(value):
+    return isinstance(value, float) and math.isnan(value)
+
+
 def weakest(values):
-    """Corner with the least value, for rules with a lower bound."""
-    return min(values.items(), key=lambda item: item[1])
+    """Corner with the least value, for rules with a lower bound. A value the model cannot give
+    (nan) counts as the least."""
+    return min(values.items(), key=lambda item: (not unreadable(item[1]), item[1]))
 
 
 def strongest(values):
-    """Corner with the greatest value, for rules with an upper bound."""
-    return max(values.items(), key=lambda item: item[1])
+    """Corner with the greatest value, for rules with an upper bound, nan counting as the
+    greatest."""
+    return max(values.items(), key=lambda item: (unreadable(item[1]), item[1]))
+
+
+def least(values):
+    values = list(values)
+    return float("nan") if any(unreadable(value) for value in values) else min(values)
 
 
 def holds(value, limit, bound):
@@ -1039,7 +1057,8 @@ def holds(value, limit, bound):
 def loop_rules(by_corner, steps=tuple((k, k + 1) for k in range(1, 15)), settle=True):
     """The sizing rules of the loop over a set of corners. by_corner maps a corner to
     {code: front_end result}. Returns rows of (rule, corner, value, limit, bound, holds); the
-    settling rule is left out for results without a time response."""
+    settling rule is left out for results without a time response. A settle figure that the
+    model cannot give (nan) is least, so it is the one picked and it fails."""
     rows = []
 
     def add(rule, pick, values, limit, bound):
@@ -1062,9 +1081,9 @@ def loop_rules(by_corner, steps=tuple((k, k + 1) for k in range(1, 15)), settle=
         {c: nc_swing(r[15])["fraction"] for c, r in by_corner.items()},
         RULES["nc_room_fraction"], "max")
     if settle:
-        add("settling time constant, every code", strongest,
-            {c: max(x["tau"] for x in r.values()) for c, r in by_corner.items()},
-            RULES["tau_max"], "max")
+        add("settle figure from the first sample to the second, every code", weakest,
+            {c: least(x["settle_db"] for x in r.values()) for c, r in by_corner.items()},
+            RULES["settle_db_min"], "min")
     add("VGA tail, follower source and vb leg headroom, every code", weakest,
         {c: min(x["headroom"]["least_source"] for x in r.values()) for c, r in by_corner.items()},
         RULES["source_headroom_min"], "min")
@@ -1082,79 +1101,7 @@ def nc_swing(fe):
     return {"swing": swing, "room": room, "fraction": swing / room if room > 0 else float("inf")}
 
 
-# SELECTION
-
-# Rules that keep a binding row of the specification in reach after extraction, and the
-# headroom without which the VGA does not work at all.
-GUARDS_BINDING_ROW = ("C_M magnitude at code 15", "T at code 15", "C_M magnitude at code 1",
-                      "C_int,eff at the best code")
-HEADROOM_RULES = ("VGA tail, follower source and vb leg headroom, every code",
-                  "VGA pair and cascode margin over saturation, every code")
-FIRST_RANK = GUARDS_BINDING_ROW + HEADROOM_RULES
-# The crosscheck holds the model's tau to 20 % of ngspice, so closer figures do not decide.
-TAU_TIE = 0.10
-GRID = {
-    "wn": (2.0, 3.0, 4.0),
-    "vga_w": (8.0, 12.0, 16.0, 24.0),
-    "vga_length": (0.13, 0.25),
-    "vga_load_drop": (0.25, 0.30, 0.35),
-    "c_m_top_target": tuple(x * 1e-15 for x in range(110, 141, 2)),
-}
-
-
 def evaluate(tables, design, corners=LOCKED, codes=CODES, settle=True):
     typical = tables["typical"]
     solve = front_end if settle else figures
     return {c: {k: solve(tables[c], design, typical, k) for k in codes} for c in corners}
-
-
-def choose_front_end(tables, base, grid=GRID):
-    """Inverter width, VGA pair width and length, load drop and the code 15 target of the
-    segment solve. Candidates are ranked by the number of missed rules that guard a binding
-    row or the headroom, then by the other missed rules (the settling rule aside), then by the
-    worst settling time constant at code 15. Time constants within TAU_TIE of the least count
-    as equal, and among those the most tail headroom wins. Only the candidates of the leading
-    rank and those that meet every guarding rule get a time response."""
-    typical = tables["typical"]
-    candidates = []
-    for wn in grid["wn"]:
-        for vga_w in grid["vga_w"]:
-            for vga_length in grid["vga_length"]:
-                for drop in grid["vga_load_drop"]:
-                    for top in grid["c_m_top_target"]:
-                        design = replace(base, wn=wn, wp=2 * wn, vga_w=vga_w, vga_length=vga_length,
-                                         vga_load_drop=drop, c_m_top_target=top)
-                        try:
-                            design = with_segments(design, typical)
-                            result = evaluate(tables, design, settle=False)
-                        except ValueError:
-                            continue
-                        rules = loop_rules(result, settle=False)
-                        first = sum(1 for row in rules if not row[5] and row[0] in FIRST_RANK)
-                        other = sum(1 for row in rules if not row[5] and row[0] not in FIRST_RANK)
-                        tail = min(x["headroom"]["least_source"] for r in result.values() for x in r.values())
-                        candidates.append({"rank": (first, other), "tail": tail, "design": design})
-    if not candidates:
-        raise ValueError("no front-end candidate could be evaluated")
-    lead_rank = min(c["rank"] for c in candidates)
-    shortlist = [c for c in candidates if c["rank"] == lead_rank or c["rank"][0] == 0]
-    for candidate in shortlist:
-        result = evaluate(tables, candidate["design"])
-        candidate["rules"] = loop_rules(result)
-        candidate["tau"] = max(result[c][15]["tau"] for c in LOCKED)
-    shortlist.sort(key=lambda c: c["rank"] + (c["tau"],))
-    leader = shortlist[0]
-    tied = [c for c in shortlist if c["rank"] == leader["rank"] and c["tau"] <= leader["tau"] * (1 + TAU_TIE)]
-    chosen = max(tied, key=lambda c: c["tail"])
-    best = {}
-    for candidate in shortlist:
-        if candidate["rank"][0]:
-            continue
-        for name, _, value, _, bound, _ in candidate["rules"]:
-            if name in FIRST_RANK:
-                continue
-            if name not in best or (value < best[name] if bound == "max" else value > best[name]):
-                best[name] = value
-    return {"design": chosen["design"], "tried": len(candidates),
-            "guarded": sum(1 for c in candidates if c["rank"][0] == 0), "best": best,
-            "tied": tied, "leader": leader, "chosen": chosen}

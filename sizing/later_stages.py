@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from front_end import K_B, LINEAR_CHECK, Q, inverter
+from front_end import K_B, LINEAR_CHECK, Q, bias_currents, inverter
 from device_tables import npn_at_current, rppd_scale
 
 
@@ -102,12 +102,20 @@ BUDGET = {"TIA": 0.35e-3, "VGA and DC loop": 0.40e-3, "post-amplifier": 0.35e-3,
 
 def currents(corner, design):
     inv = inverter(corner, design)
+    bias = bias_currents(design)
     return {
         "TIA": inv["current"],
-        "VGA and DC loop": (2 * design.vga_tail + design.follower_current + design.dcloop_current
-                            + design.bias_current),  # the last is the vb replica's leg
+        "VGA and DC loop": 2 * bias["tail"] + bias["follower"] + bias["dcloop"] + bias["vb"],
         "post-amplifier": design.pa_tail,
         "CDS sampler": 0.0,
         "comparator with followers": design.cmp_tail + 2 * design.cmp_follower + design.cmp_latch_average,
-        "bias distribution and ibias": design.bias_current * (1 + design.bias_legs),
+        "bias distribution and ibias": (bias["ibias"] + bias["pb"] + bias["pbt"]
+                                        + design.other_bias_legs * design.bias_current),
     }
+
+
+def fe_core_supply(corner, design):
+    """What one fe_core draws from vdd with its ibias, as the cint bench measures it."""
+    bias = bias_currents(design)
+    return (inverter(corner, design)["current"] + 2 * bias["tail"] + bias["follower"] + bias["dcloop"]
+            + bias["vb"] + bias["ibias"] + bias["pb"] + bias["pbt"])

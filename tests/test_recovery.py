@@ -3,7 +3,6 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import replace
 
 import pytest
 
@@ -13,7 +12,6 @@ from conftest import assert_refused as assert_bench_refused
 sys.path.insert(0, str(ROOT / "sizing"))
 import device_tables  # noqa: E402
 import front_end as fe  # noqa: E402
-import report  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CONFIG = "signoff/firn.toml"
@@ -122,7 +120,7 @@ def model_recovery(monkeypatch, corner_name, reset_time):
     largest over the codes, on the schematic's sizes. Returns mV, code, residual (V) and gain."""
     tables = device_tables.read_tables(ROOT / "sizing" / "tables", names=("typical", corner_name))
     typical, corner = tables["typical"], tables[corner_name]
-    design = fe.schematic_level(replace(fe.Design(), segments=report.drawn_segments()))
+    design = fe.schematic_level(fe.read_design())
     monkeypatch.setattr(fe, "T_RESET", reset_time)
     largest = None
     for code in fe.CODES:
@@ -148,10 +146,9 @@ def simulated_recovery(folder, corner, reset):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="miss: at slow with a 1 ns reset the bench reads 96.8 mV at code 15 against "
-                   "the model's 23.0 mV (0.926 mV on in times the inverter's gain of 24.8, code 15). The in node itself is "
-                   "1.5 mV off when reset opens, but nc is still 46 mV off, and its recovery reaches tia through "
-                   "the divider, which the model holds and leaves out")
+@pytest.mark.xfail(strict=True, reason="miss: at slow with a 1 ns reset the bench reads 45.8 mV at code 7 against "
+                   "the model's 111 mV at code 15 (4.48 mV left on in times the inverter's gain of 24.8), a ratio of "
+                   "0.41 against the factor of 2 asked")
 def test_short_reset_agrees_with_reset_model(tmp_path, monkeypatch):
     figures_slow, run = simulated_recovery(tmp_path, "slow", "1n")
     # the shortened reset must reach the deck, not only the command line

@@ -54,9 +54,9 @@ Every tool the statement of work names is served on this machine, so no substitu
 | doc | design notes, design_review.rst and the datasheet |
 | tests | test code, cases written here (cases), files from elsewhere (fixtures) and planted faults (faults) |
 
-The hand sizing lives in sizing/. `make tables` sweeps the kit's devices with ngspice into sizing/tables, and `make sizing` runs sizing/firn_sizing.py on them and writes sizing/report.md. Both outputs are committed, and `make test` checks that the typical table and the report are reproduced. sizing/crosscheck.py runs the typical front end of the report in ngspice and compares C_int,eff, the settling time constant and |A0| within 20 %, and `make test` runs it too.
+The hand sizing lives in sizing/. `make tables` sweeps the kit's devices with ngspice into sizing/tables, and `make sizing` runs sizing/firn_sizing.py on them and on the sizes of schematic/fe_core.spice and writes sizing/report.md. The report also sets the model beside the schematic benches, whose figures `tclsh sizing/bench_figures.tcl` collects into sizing/bench_figures.csv (cint, settle, cm and loop at the three locked corners, about 10 minutes on two cores). All three outputs are committed, and `make test` checks that the typical table and the report are reproduced. sizing/crosscheck.py runs the typical front end of the report in ngspice and compares C_int,eff, the part of the step missing at `nc` at the first sample and |A0| within 20 %, and `make test` runs it too.
 
-The hand sizing now models the fe_core schematic. Its degeneration segments are sized at transistor level by `build/venv/bin/python sizing/segments.py LOWEST HIGHEST --apply`, which fits the 15 segments of schematic/fe_core.spice for equal C_M steps at typical, and `sizing/segments.py --corner CORNER` prints abs(C_M) per code at a corner. `tclsh sizing/attempts.tcl` reruns the settling attempts that doc/fe_core.md records.
+The gain-code attenuator of fe_core is fitted at transistor level by `build/venv/bin/python sizing/attenuator.py LOWEST --apply`, which sizes the 15 units of schematic/fe_core.spice for equal C_M steps at typical, and `sizing/attenuator.py --corner CORNER` prints the change of input capacitance per code at a corner. `tclsh sizing/attempts.tcl` reruns the settling attempts that doc/fe_core.md records; its patches and its call of the former sizing/segments.py belong to the schematic before the attenuator, so it no longer runs.
 
 The fe_core benches are signoff decks declared in signoff/firn.toml: benches/cint.sp (C_int,eff at every code) and benches/settle.sp (the largest part of a charge step still missing at `nc` from the first sample to the second), each with a Tcl script that turns the samples in run.log into figures. `signoff sim signoff/firn.toml cint settle --schematic --corner CORNER` runs them on the schematic. benches/cint_hand.tcl is the hand check of equation (2) that tests/test_benches.py runs.
 

@@ -1,74 +1,76 @@
 # Hand sizing report
 
-Written by sizing/firn_sizing.py from the tables in sizing/tables, at commit bb50c11.
-The tables come from ngspice sweeps of the kit's devices. Every figure here is computed from them with the equations and nodal models of the sizing code, not from a circuit simulation. Crossing corners are printed, not held to the rules.
+Written by sizing/firn_sizing.py from the tables in sizing/tables and the sizes of schematic/fe_core.spice, at commit 7e2248c with uncommitted changes in sizing/.
+The tables come from ngspice sweeps of the kit's devices. Every model figure here is computed from them with the equations and nodal models of the sizing code, not from a circuit simulation. The figures of the schematic benches come from sizing/bench_figures.csv, written by sizing/bench_figures.tcl. Crossing corners are printed, not held to the rules.
 
 ## Sizes
 
-These are the sizes of schematic/fe_core.spice. The degeneration segments are the model's own solve; the schematic's come from sizing/segments.py at transistor level, and both are listed below.
+Every size is read from schematic/fe_core.spice. The model adds the layout estimates named under Model limits, and drops them where it stands for the schematic.
 
-| Part | Choice |
+| Part | Size |
 |---|---|
 | inverter | Wn 4 um, Wp 8 um, L 0.25 um |
 | divider | cap_divider, c1_units 2, c2_units 2, unit 2.4 um: C1 20.0 fF and C2 27.9 fF at typical, of which 18.0 and 18.0 fF are drawn MIM; C2 holds 6.2 fF of extracted mid parasitic and 3.6 fF of the mid switch |
-| reset switch | NMOS 1 um, PMOS 2 um, L 0.13 um, dummies half of each |
+| reset switch | NMOS 0.5 um, PMOS 1 um, L 0.13 um, dummies half of each |
 | mid switch | reset_switch, NMOS 1 um, PMOS 2 um, L 0.13 um, to vss |
-| coupling Cc | mim_cap, 3 units of 2.4 um: 30.1 fF at typical |
-| g1 restore | reset_switch, NMOS 1 um, PMOS 2 um, L 0.13 um, to vb |
-| vb replica | rppd_pair w 1 um, l 11.9 um, both sides in series from vdd (25.02 kOhm, 0.250 V at typical), over a PMOS diode of W 5.2 um, L 0.13 um, well on vdd, sunk by an NMOS leg of W 4 um, L 1 um at 10 uA; 10-unit mim_cap on vb |
-| VGA pair | PMOS W 16 um, L 0.13 um, 30 uA per side from PMOS tails of W 48 um, L 1 um on their own diode pbt of W 16 um |
-| VGA cascodes | PMOS W 8 um, L 0.13 um, gates on vss |
-| VGA load | rppd_pair, w 1 um, l 9.46 um, 10.00 kOhm (0.3 V at typical) |
-| VGA degeneration | 15 thermometer segments, rppd_pair of w 0.5 um with a PMOS switch each, for abs(C_M) of 8 to 124 fF at typical in equal steps |
-| DC loop | PMOS pair W 2 um, L 0.5 um, NMOS mirror W 1 um, L 4 um, tail W 1 um, L 10 um on pb (about 60 nA), cut outside rst; g2 held on a 20-unit mim_cap to vb |
-| nc follower | PMOS W 8 um, L 0.13 um, well on its source, 30 uA from a PMOS mirror output of W 48 um, L 1 um |
-| post-amplifier | attenuation 3 before the bases, bases at vpa - 0.1 V, tail 40 uA, R_E 3.25 kOhm, R_C 4.55 kOhm |
+| coupling Cc | mim_cap, 1 unit of 5.1 um: 39.8 fF drawn at typical |
+| g1 restore | reset_switch, NMOS 0.5 um, PMOS 1 um, L 0.13 um, to vb |
+| gain code | 15 mim_cap units from g1, each with an NMOS switch to vss; units 1, 13, 14, 15 are two MIMs in series with the switch between them (table below) |
+| vb replica | rppd_pair w 1 um, l 2.9 um, both sides in series from vdd (6.52 kOhm, 0.261 V at typical), over a PMOS diode of W 8 um, L 0.13 um, well on vdd, sunk by an NMOS leg of W 16 um, L 1 um at 40 uA; 1-unit mim_cap on vb |
+| VGA pair | PMOS W 12 um, L 0.13 um, 60 uA per side from PMOS tails of W 12 um, L 0.25 um on their own diode pbt of W 2 um |
+| VGA cascodes | PMOS W 12 um, L 0.13 um, gates on vss |
+| VGA load | rppd_pair, w 0.5 um, l 2.4 um, 5.43 kOhm (0.326 V at typical) |
+| VGA degeneration | rppd_pair, w 2 um, l 0.5 um, both sides in parallel between the sources: 199 Ohm at typical |
+| DC loop | PMOS pair W 2 um, L 0.5 um, NMOS mirror W 1 um, L 4 um, tail W 0.3 um, L 3 um on pb (about 94 nA), cut outside rst; g2 held on a 20-unit mim_cap to vss |
+| nc follower | PMOS W 12 um, L 0.13 um, well on its source, 90 uA from a PMOS mirror output of W 24 um, L 0.25 um on pb |
+| bias | ibias 10 uA into an NMOS diode of W 4 um, L 1 um; pb carries 30 uA and pbt 10 uA |
+| post-amplifier | attenuation 3 before the bases, bases at vpa - 0.1 V, tail 40 uA, R_E 5.00 kOhm, R_C 6.30 kOhm |
 
-### Degeneration segments
+### Gain-code attenuator
 
-Segment k is switched in by th_k low. The model solves each segment's conductance at typical so that abs(C_M) rises in equal steps, with the switch at about 5 % of it, the length rounded down to the 0.01 um grid and the switch's finger width trimmed to keep the conductance. The schematic's segments were sized by sizing/segments.py on the transistor-level fe_core at typical for the same equal steps. The last column is the model's abs(C_M) with the schematic's segments in place of its own.
+Unit k hangs on g1 while th_k is high, so code k takes units 1 to k off and the gain rises with the code. A unit below the kit's smallest MIM is two equal MIMs in series, with the switch between them. The capacitance is the drawn MIM at typical (the series pair for a split unit), and the switch's on resistance is read from the tables at the top of their V_GS sweep, which at slow is 1.05 V against 1.08 V of vdd. The last two columns are abs(C_M) at the code, at 25 MHz and typical, from the model at schematic level and from the cm bench.
 
-| Segment | model l (um) | model switch W (um) | model fingers | resistor (kOhm) | switch (kOhm) | model abs(C_M) (fF) | schematic l (um) | schematic switch W (um) | schematic fingers | model abs(C_M) with them (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 8.39 | 1.60 | 2 | 35.20 | 1.87 | 8.0 | 18.60 | 1.00 | 2 | -2.5 |
-| 2 | 18.33 | 0.74 | 2 | 75.59 | 4.04 | 16.3 | 16.35 | 2.00 | 2 | 8.0 |
-| 3 | 16.71 | 0.82 | 2 | 69.00 | 3.65 | 24.6 | 14.60 | 2.00 | 2 | 18.6 |
-| 4 | 15.17 | 0.90 | 2 | 62.75 | 3.32 | 32.9 | 12.93 | 2.00 | 2 | 29.1 |
-| 5 | 13.69 | 1.00 | 2 | 56.74 | 2.99 | 41.1 | 11.36 | 2.00 | 2 | 39.6 |
-| 6 | 12.29 | 1.12 | 2 | 51.05 | 2.67 | 49.4 | 9.88 | 2.00 | 2 | 50.0 |
-| 7 | 10.96 | 1.24 | 2 | 45.65 | 2.41 | 57.7 | 8.49 | 2.00 | 2 | 60.5 |
-| 8 | 9.70 | 1.40 | 2 | 40.53 | 2.14 | 66.0 | 7.39 | 4.00 | 4 | 71.0 |
-| 9 | 8.52 | 1.58 | 2 | 35.73 | 1.89 | 74.3 | 6.20 | 4.00 | 4 | 81.4 |
-| 10 | 7.41 | 1.78 | 2 | 31.22 | 1.68 | 82.6 | 5.10 | 4.00 | 4 | 91.9 |
-| 11 | 6.54 | 3.84 | 4 | 27.69 | 0.78 | 90.9 | 4.10 | 4.00 | 4 | 102.3 |
-| 12 | 5.54 | 3.96 | 4 | 23.63 | 0.75 | 99.1 | 3.27 | 6.00 | 6 | 112.7 |
-| 13 | 4.61 | 4.00 | 4 | 19.85 | 0.75 | 107.4 | 2.47 | 6.00 | 6 | 123.2 |
-| 14 | 3.75 | 3.84 | 4 | 16.35 | 0.78 | 115.7 | 1.79 | 8.00 | 8 | 133.6 |
-| 15 | 3.04 | 5.70 | 6 | 13.47 | 0.52 | 124.0 | 1.22 | 12.00 | 12 | 144.1 |
+| Unit | MIM side (um) | second MIM (um) | switch W (um) | C (fF) | R_on at slow (kOhm) | R_on C at slow (ps) | model abs(C_M) (fF) | cm bench abs(C_M) (fF) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 2.35 | 2.35 | 0.3 | 4.3 | 3.58 | 17 | 13.6 | 10.5 |
+| 2 | 8.23 |  | 4.84 | 102.9 | 0.22 | 25 | 22.5 | 18.4 |
+| 3 | 6.32 |  | 2.87 | 60.9 | 0.37 | 25 | 31.4 | 26.2 |
+| 4 | 5.13 |  | 1.89 | 40.3 | 0.57 | 25 | 40.3 | 34.0 |
+| 5 | 4.32 |  | 1.35 | 28.7 | 0.80 | 25 | 49.2 | 41.8 |
+| 6 | 3.72 |  | 1.01 | 21.4 | 1.06 | 25 | 58.2 | 49.6 |
+| 7 | 3.27 |  | 0.78 | 16.6 | 1.38 | 25 | 67.1 | 57.5 |
+| 8 | 2.92 |  | 0.62 | 13.3 | 1.73 | 25 | 76.1 | 65.3 |
+| 9 | 2.63 |  | 0.51 | 10.8 | 2.11 | 25 | 85.1 | 73.1 |
+| 10 | 2.4 |  | 0.42 | 9.0 | 2.56 | 25 | 94.1 | 81.0 |
+| 11 | 2.2 |  | 0.36 | 7.6 | 2.99 | 25 | 103.2 | 88.8 |
+| 12 | 2.03 |  | 0.31 | 6.5 | 3.47 | 25 | 112.2 | 96.6 |
+| 13 | 2.69 | 2.69 | 0.3 | 5.6 | 3.58 | 22 | 121.7 | 104.9 |
+| 14 | 2.51 | 2.51 | 0.3 | 4.9 | 3.58 | 19 | 131.2 | 113.2 |
+| 15 | 2.35 | 2.35 | 0.3 | 4.3 | 3.58 | 17 | 140.9 | 121.6 |
 
 ## Front end per corner
 
 | Corner | vsw (V) | current (uA) | gm (mS) | abs(A0) | C_f (fF) | C_in (fF) | C_o (fF) | C_total (fF) | C_eq (fF) | C_sh (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0.553 | 93.6 | 1.460 | 26.0 | 5.85 | 66.5 | 8.7 | 239 | 5.91 | 14.1 |
-| slow | 0.504 | 40.5 | 0.787 | 24.8 | 5.61 | 64.3 | 9.0 | 224 | 6.49 | 15.3 |
-| fast | 0.604 | 199.5 | 2.539 | 26.5 | 6.17 | 68.5 | 8.4 | 251 | 5.33 | 12.9 |
-| slow_cold | 0.514 | 20.3 | 0.649 | 30.8 | 5.73 | 63.8 | 8.9 | 261 | 6.49 | 15.3 |
-| fast_hot | 0.492 | 103.5 | 1.416 | 21.9 | 6.05 | 67.1 | 8.6 | 218 | 5.32 | 12.9 |
+| typical | 0.553 | 93.6 | 1.460 | 26.0 | 5.85 | 64.7 | 6.9 | 237 | 5.91 | 14.1 |
+| slow | 0.504 | 40.5 | 0.787 | 24.8 | 5.61 | 62.4 | 7.2 | 223 | 6.49 | 15.3 |
+| fast | 0.604 | 199.5 | 2.539 | 26.5 | 6.17 | 66.7 | 6.6 | 249 | 5.33 | 12.9 |
+| slow_cold | 0.514 | 20.3 | 0.649 | 30.8 | 5.73 | 61.9 | 7.1 | 260 | 6.49 | 15.3 |
+| fast_hot | 0.492 | 103.5 | 1.416 | 21.9 | 6.05 | 65.2 | 6.8 | 217 | 5.32 | 12.9 |
 
 ## VGA and nc driver per corner
 
-Operating point with g1 at vb and the pair balanced, and the nodal capacitances at code 15. vb comes from its replica, the rppd drop below vdd and then a PMOS diode at about the pair's current density, so the pair's sources sit near the replica's top whatever the corner. The PMOS pair, cascodes, switches and the replica diode have their wells on vdd, so their V_SG carries the body effect.
+Operating point with g1 at vb and the pair balanced, and the nodal capacitances at code 15. vb comes from its replica, the rppd drop below vdd and then a PMOS diode at the pair's current density, so the pair's sources sit near the replica's top whatever the corner. The PMOS pair, cascodes and the replica diode have their wells on vdd, so their V_SG carries the body effect. C_g1 is what g1 carries to ground at low frequency, the attenuator's units included.
 
 | Corner | replica top (V) | vb (V) | sources (V) | V_SG (V) | gm (mS) | g_mb/g_m | cascode sources (V) | nl1 (V) | R_L (kOhm) | nc (V) | follower gm (mS) | follower gain | Cc/(Cc + C_g1) | C_g1 (fF) | C_s1 (fF) | C_s2 (fF) | C_nl1 (fF) | C_nc (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0.950 | 0.454 | 0.943 | 0.489 | 0.535 | 0.14 | 0.578 | 0.300 | 10.00 | 0.794 | 0.435 | 0.948 | 0.616 | 18.8 | 60.2 | 35.3 | 15.8 | 82.1 |
-| slow | 0.803 | 0.272 | 0.799 | 0.527 | 0.488 | 0.13 | 0.600 | 0.332 | 11.08 | 0.866 | 0.398 | 0.946 | 0.641 | 18.4 | 62.3 | 36.6 | 15.8 | 83.8 |
-| fast | 1.096 | 0.626 | 1.085 | 0.459 | 0.608 | 0.14 | 0.562 | 0.269 | 8.96 | 0.732 | 0.491 | 0.949 | 0.588 | 19.2 | 58.4 | 34.1 | 15.9 | 80.7 |
-| slow_cold | 0.808 | 0.199 | 0.808 | 0.609 | 0.638 | 0.14 | 0.664 | 0.327 | 10.89 | 0.933 | 0.499 | 0.944 | 0.638 | 18.6 | 61.4 | 35.9 | 15.9 | 83.1 |
-| fast_hot | 0.852 | 0.472 | 0.842 | 0.371 | 0.468 | 0.14 | 0.467 | 0.273 | 9.11 | 0.658 | 0.393 | 0.948 | 0.589 | 19.1 | 60.0 | 35.1 | 16.6 | 82.0 |
+| typical | 0.939 | 0.382 | 0.935 | 0.553 | 0.790 | 0.14 | 0.596 | 0.326 | 5.43 | 0.874 | 1.023 | 0.931 | 0.582 | 29.3 | 20.4 | 12.8 | 18.5 | 64.5 |
+| slow | 0.791 | 0.194 | 0.792 | 0.598 | 0.724 | 0.13 | 0.620 | 0.361 | 6.02 | 0.954 | 0.938 | 0.927 | 0.606 | 29.2 | 21.1 | 13.3 | 18.5 | 65.5 |
+| fast | 1.086 | 0.562 | 1.078 | 0.517 | 0.888 | 0.14 | 0.579 | 0.292 | 4.87 | 0.803 | 1.146 | 0.933 | 0.554 | 29.6 | 19.7 | 12.3 | 18.5 | 63.7 |
+| slow_cold | 0.796 | 0.135 | 0.800 | 0.665 | 0.891 | 0.13 | 0.680 | 0.355 | 5.92 | 1.009 | 1.132 | 0.924 | 0.602 | 29.5 | 20.7 | 13.0 | 18.6 | 65.0 |
+| fast_hot | 0.842 | 0.393 | 0.836 | 0.443 | 0.721 | 0.14 | 0.487 | 0.297 | 4.95 | 0.740 | 0.950 | 0.929 | 0.556 | 29.4 | 20.2 | 12.7 | 19.3 | 64.4 |
 
-The pair's source nodes are in the nodal model. At typical each carries its tail's drain strips and overlap (29.9 fF), the pair's source strips (3.3 fF) and 2 fF of wiring, and s1 also the end dummies of the tail mirror and of the pair. The 15 segments hang on both, each half a T of its four rppd pieces around their substrate capacitance (61.4 fF a side over all segments, the kit's rppd parasitic) with the switch's strips at its far end, so an off segment's capacitance is seen through half its resistance. Junctions are the tables' per-um drain figures and overlaps the tables' cgdol; the 1 um tails are read from the 0.5 um sweep.
+The pair's source nodes are in the nodal model. At typical each carries its tail's drain strips and overlap (7.6 fF), the pair's source strips (2.5 fF), half the degeneration's substrate capacitance (1.7 fF) and 1 fF of wiring, and s1 also the end dummies of the tail mirror and of the pair. Each attenuator unit is its MIM from g1, the switch's drain strip, and for a split unit the switch's channel and the second MIM with the switch's source strip and end dummies. Junctions are the tables' per-um drain figures and overlaps the tables' cgdol.
 
 ### Headroom
 
@@ -76,191 +78,249 @@ Least over the codes, with a nominal one raising tia by 1,200 electrons over C_i
 
 | Corner | tail V_SD (V) | follower source V_SD (V) | vb leg V_DS (V) | pair over saturation (V) | cascode over saturation (V) |
 |---|---|---|---|---|---|
-| typical | 0.239 | 0.406 | 0.454 | 0.253 | 0.093 |
-| slow | 0.257 | 0.214 | 0.272 | 0.076 | 0.055 |
-| fast | 0.221 | 0.588 | 0.626 | 0.425 | 0.134 |
-| slow_cold | 0.226 | 0.147 | 0.199 | 0.050 | 0.087 |
-| fast_hot | 0.227 | 0.422 | 0.472 | 0.247 | 0.015 |
+| typical | 0.248 | 0.326 | 0.382 | 0.187 | 0.048 |
+| slow | 0.262 | 0.126 | 0.194 | 0.006 | -0.021 |
+| fast | 0.230 | 0.517 | 0.562 | 0.365 | 0.102 |
+| slow_cold | 0.005 | 0.071 | 0.135 | -0.015 | -1.191 |
+| fast_hot | 0.235 | 0.340 | 0.393 | 0.183 | -0.008 |
 
 ### A1 per code
 
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0.14 | 0.20 | 0.25 | 0.31 | 0.36 | 0.41 | 0.47 | 0.52 | 0.58 | 0.63 | 0.68 | 0.74 | 0.79 | 0.85 | 0.90 |
-| slow | 0.14 | 0.20 | 0.25 | 0.31 | 0.36 | 0.42 | 0.47 | 0.53 | 0.58 | 0.64 | 0.70 | 0.75 | 0.81 | 0.87 | 0.93 |
-| fast | 0.14 | 0.19 | 0.25 | 0.30 | 0.35 | 0.41 | 0.46 | 0.51 | 0.56 | 0.62 | 0.67 | 0.72 | 0.77 | 0.82 | 0.87 |
-| slow_cold | 0.15 | 0.20 | 0.26 | 0.32 | 0.38 | 0.44 | 0.50 | 0.56 | 0.63 | 0.69 | 0.76 | 0.83 | 0.91 | 0.98 | 1.05 |
-| fast_hot | 0.13 | 0.18 | 0.23 | 0.28 | 0.32 | 0.37 | 0.41 | 0.46 | 0.50 | 0.54 | 0.59 | 0.63 | 0.67 | 0.71 | 0.74 |
+| typical | 0.18 | 0.24 | 0.29 | 0.35 | 0.41 | 0.47 | 0.53 | 0.58 | 0.64 | 0.70 | 0.77 | 0.83 | 0.90 | 0.96 | 1.03 |
+| slow | 0.18 | 0.24 | 0.30 | 0.36 | 0.42 | 0.48 | 0.54 | 0.60 | 0.67 | 0.73 | 0.80 | 0.87 | 0.94 | 1.01 | 1.08 |
+| fast | 0.18 | 0.24 | 0.29 | 0.35 | 0.41 | 0.46 | 0.52 | 0.57 | 0.63 | 0.69 | 0.75 | 0.81 | 0.87 | 0.93 | 0.99 |
+| slow_cold | 0.21 | 0.28 | 0.36 | 0.43 | 0.50 | 0.57 | 0.64 | 0.71 | 0.79 | 0.86 | 0.94 | 1.02 | 1.10 | 1.18 | 1.27 |
+| fast_hot | 0.15 | 0.20 | 0.25 | 0.29 | 0.34 | 0.39 | 0.43 | 0.48 | 0.53 | 0.58 | 0.62 | 0.68 | 0.73 | 0.78 | 0.83 |
 
 ### abs(C_M) per code (fF)
 
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 8.0 | 16.3 | 24.6 | 32.9 | 41.1 | 49.4 | 57.7 | 66.0 | 74.3 | 82.6 | 90.9 | 99.1 | 107.4 | 115.7 | 124.0 |
-| slow | 7.9 | 16.6 | 25.3 | 34.1 | 42.9 | 51.8 | 60.7 | 69.7 | 78.7 | 87.7 | 97.0 | 106.2 | 115.4 | 124.6 | 133.9 |
-| fast | 7.1 | 14.5 | 22.0 | 29.5 | 36.9 | 44.3 | 51.7 | 59.1 | 66.5 | 73.9 | 81.2 | 88.6 | 95.9 | 103.3 | 110.6 |
-| slow_cold | 14.4 | 25.5 | 36.8 | 48.4 | 60.3 | 72.4 | 84.8 | 97.4 | 110.4 | 123.6 | 137.4 | 151.5 | 165.8 | 180.3 | 195.3 |
-| fast_hot | 2.7 | 8.4 | 14.0 | 19.5 | 24.9 | 30.2 | 35.4 | 40.5 | 45.5 | 50.4 | 55.2 | 59.9 | 64.6 | 69.2 | 73.7 |
+| typical | 13.2 | 22.3 | 31.2 | 40.0 | 48.9 | 57.7 | 66.6 | 75.6 | 84.8 | 94.2 | 103.8 | 113.7 | 123.6 | 133.6 | 143.9 |
+| slow | 13.8 | 23.5 | 33.2 | 42.8 | 52.5 | 62.2 | 72.0 | 82.0 | 92.2 | 102.7 | 113.4 | 124.5 | 135.6 | 146.9 | 158.5 |
+| fast | 12.3 | 20.5 | 28.5 | 36.4 | 44.3 | 52.1 | 59.9 | 67.8 | 75.8 | 84.0 | 92.4 | 100.9 | 109.4 | 118.0 | 126.7 |
+| slow_cold | 27.3 | 41.6 | 55.7 | 69.8 | 83.9 | 98.1 | 112.4 | 127.0 | 141.9 | 157.1 | 172.8 | 188.9 | 205.0 | 221.5 | 238.4 |
+| fast_hot | 4.4 | 10.1 | 15.6 | 21.1 | 26.5 | 31.9 | 37.3 | 42.8 | 48.3 | 54.0 | 59.8 | 65.7 | 71.6 | 77.5 | 83.6 |
 
 ### abs(C_M) at 25 MHz per code (fF)
 
-The cm bench's definition on the nodal model at 25 MHz, the frequency of sizing/segments.py: input capacitance at code 0 less that at the code, less the divider's shunt. The rules hold the DC figure above.
+The cm bench's definition on the nodal model at 25 MHz: input capacitance at code 0 less that at the code, less the divider's shunt. The rules hold the DC figure above.
 
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 10.5 | 18.5 | 26.6 | 34.6 | 42.6 | 50.7 | 58.8 | 66.9 | 75.0 | 83.1 | 91.3 | 99.4 | 107.5 | 115.7 | 123.8 |
-| slow | 11.6 | 19.8 | 28.1 | 36.4 | 44.8 | 53.3 | 61.8 | 70.4 | 79.0 | 87.7 | 96.6 | 105.4 | 114.3 | 123.2 | 132.1 |
-| fast | 8.7 | 16.0 | 23.3 | 30.6 | 37.9 | 45.2 | 52.5 | 59.8 | 67.1 | 74.4 | 81.7 | 88.9 | 96.2 | 103.5 | 110.7 |
-| slow_cold | 18.5 | 28.8 | 39.4 | 50.1 | 61.2 | 72.5 | 84.1 | 96.0 | 108.1 | 120.6 | 133.6 | 146.8 | 160.3 | 173.9 | 188.0 |
-| fast_hot | 4.3 | 9.8 | 15.3 | 20.6 | 25.8 | 31.0 | 36.1 | 41.0 | 45.9 | 50.8 | 55.5 | 60.2 | 64.8 | 69.3 | 73.7 |
+| typical | 12.6 | 21.3 | 29.9 | 38.5 | 47.1 | 55.7 | 64.3 | 73.2 | 82.1 | 91.4 | 100.8 | 110.6 | 120.3 | 130.2 | 140.4 |
+| slow | 11.6 | 20.3 | 29.0 | 37.7 | 46.6 | 55.5 | 64.7 | 74.0 | 83.6 | 93.5 | 103.8 | 114.5 | 125.2 | 136.3 | 147.7 |
+| fast | 12.1 | 20.2 | 28.1 | 35.9 | 43.7 | 51.4 | 59.2 | 67.0 | 75.0 | 83.1 | 91.4 | 99.9 | 108.3 | 116.8 | 125.6 |
+| slow_cold | 21.1 | 32.4 | 43.9 | 55.6 | 67.4 | 79.6 | 92.0 | 104.8 | 118.1 | 131.9 | 146.3 | 161.3 | 176.5 | 192.3 | 208.6 |
+| fast_hot | 4.2 | 9.6 | 15.0 | 20.4 | 25.7 | 30.9 | 36.2 | 41.6 | 47.0 | 52.6 | 58.3 | 64.2 | 69.9 | 75.8 | 81.8 |
 
 ### Loop gain T per code
 
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0.093 | 0.127 | 0.162 | 0.197 | 0.232 | 0.266 | 0.301 | 0.336 | 0.371 | 0.405 | 0.440 | 0.475 | 0.509 | 0.544 | 0.579 |
-| slow | 0.103 | 0.142 | 0.181 | 0.220 | 0.260 | 0.299 | 0.339 | 0.379 | 0.419 | 0.459 | 0.500 | 0.541 | 0.582 | 0.623 | 0.665 |
-| fast | 0.080 | 0.109 | 0.139 | 0.169 | 0.198 | 0.228 | 0.257 | 0.287 | 0.316 | 0.346 | 0.375 | 0.404 | 0.433 | 0.463 | 0.492 |
-| slow_cold | 0.114 | 0.156 | 0.200 | 0.244 | 0.289 | 0.336 | 0.383 | 0.431 | 0.481 | 0.531 | 0.584 | 0.638 | 0.693 | 0.748 | 0.806 |
-| fast_hot | 0.072 | 0.098 | 0.123 | 0.149 | 0.173 | 0.197 | 0.221 | 0.245 | 0.267 | 0.290 | 0.312 | 0.334 | 0.355 | 0.376 | 0.397 |
+| typical | 0.116 | 0.154 | 0.191 | 0.229 | 0.266 | 0.303 | 0.341 | 0.379 | 0.418 | 0.457 | 0.498 | 0.540 | 0.581 | 0.624 | 0.667 |
+| slow | 0.131 | 0.175 | 0.218 | 0.261 | 0.305 | 0.348 | 0.392 | 0.437 | 0.483 | 0.530 | 0.578 | 0.628 | 0.678 | 0.729 | 0.781 |
+| fast | 0.101 | 0.134 | 0.166 | 0.198 | 0.229 | 0.261 | 0.292 | 0.324 | 0.356 | 0.389 | 0.422 | 0.457 | 0.490 | 0.525 | 0.560 |
+| slow_cold | 0.164 | 0.219 | 0.274 | 0.328 | 0.382 | 0.437 | 0.492 | 0.548 | 0.605 | 0.664 | 0.725 | 0.787 | 0.849 | 0.912 | 0.977 |
+| fast_hot | 0.080 | 0.106 | 0.132 | 0.157 | 0.182 | 0.207 | 0.232 | 0.257 | 0.283 | 0.309 | 0.336 | 0.363 | 0.390 | 0.418 | 0.446 |
 
 ### C_int,eff per code (fF)
 
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 8.33 | 8.01 | 7.69 | 7.37 | 7.05 | 6.73 | 6.42 | 6.10 | 5.78 | 5.46 | 5.14 | 4.82 | 4.50 | 4.18 | 3.87 |
-| slow | 8.11 | 7.76 | 7.41 | 7.05 | 6.70 | 6.34 | 5.98 | 5.62 | 5.26 | 4.89 | 4.52 | 4.15 | 3.78 | 3.41 | 3.03 |
-| fast | 8.72 | 8.44 | 8.16 | 7.88 | 7.60 | 7.32 | 7.04 | 6.76 | 6.48 | 6.20 | 5.92 | 5.65 | 5.37 | 5.09 | 4.82 |
-| slow_cold | 7.52 | 7.16 | 6.80 | 6.42 | 6.03 | 5.64 | 5.24 | 4.83 | 4.41 | 3.98 | 3.53 | 3.07 | 2.61 | 2.14 | 1.65 |
-| fast_hot | 9.27 | 9.01 | 8.76 | 8.50 | 8.26 | 8.02 | 7.78 | 7.55 | 7.32 | 7.09 | 6.87 | 6.66 | 6.44 | 6.23 | 6.03 |
-
-### Settling time constant per code (ns)
-
-| Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | inf | inf | inf | 292.34 | 9.85 | 5.25 | 3.64 | 2.79 | 2.25 | 1.86 | 1.55 | 1.30 | 1.08 | 0.87 | 0.67 |
-| slow | inf | inf | inf | inf | inf | 36.65 | 5.85 | 3.10 | 2.03 | 1.43 | 1.02 | 0.67 | 0.45 | 0.80 | 1.11 |
-| fast | 0.92 | 0.42 | 0.79 | 0.98 | 1.10 | 1.18 | 1.23 | 1.24 | 1.24 | 1.22 | 1.19 | 1.15 | 1.09 | 1.03 | 0.96 |
-| slow_cold | inf | inf | inf | inf | inf | 16.53 | 4.46 | 2.43 | 1.54 | 1.00 | 0.52 | 0.74 | 1.18 | 1.73 | 2.54 |
-| fast_hot | inf | inf | 10.97 | 4.65 | 3.14 | 2.44 | 2.04 | 1.76 | 1.56 | 1.41 | 1.28 | 1.17 | 1.07 | 0.98 | 0.90 |
+| typical | 8.06 | 7.71 | 7.37 | 7.03 | 6.69 | 6.35 | 6.00 | 5.66 | 5.30 | 4.94 | 4.57 | 4.19 | 3.81 | 3.43 | 3.03 |
+| slow | 7.80 | 7.41 | 7.02 | 6.63 | 6.24 | 5.85 | 5.45 | 5.05 | 4.64 | 4.22 | 3.78 | 3.34 | 2.89 | 2.43 | 1.97 |
+| fast | 8.46 | 8.15 | 7.85 | 7.55 | 7.25 | 6.96 | 6.66 | 6.36 | 6.06 | 5.75 | 5.44 | 5.11 | 4.80 | 4.47 | 4.14 |
+| slow_cold | 7.04 | 6.58 | 6.12 | 5.67 | 5.21 | 4.75 | 4.28 | 3.81 | 3.33 | 2.83 | 2.32 | 1.80 | 1.27 | 0.74 | 0.19 |
+| fast_hot | 9.11 | 8.85 | 8.60 | 8.35 | 8.10 | 7.85 | 7.61 | 7.36 | 7.10 | 6.84 | 6.58 | 6.31 | 6.04 | 5.77 | 5.49 |
 
 ### Part of the step missing at the first sample per code (%)
 
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | -211.0 | -153.5 | -120.7 | -99.4 | -84.1 | -72.4 | -62.7 | -54.4 | -46.9 | -40.0 | -33.5 | -27.1 | -20.7 | -14.3 | -7.8 |
-| slow | -406.7 | -279.9 | -205.4 | -156.5 | -121.7 | -95.5 | -74.8 | -57.7 | -43.2 | -30.5 | -18.7 | -7.9 | 2.2 | 12.0 | 21.5 |
-| fast | 15.7 | -1.7 | -11.6 | -17.6 | -21.4 | -23.7 | -25.0 | -25.5 | -25.4 | -24.8 | -24.0 | -22.7 | -21.1 | -19.1 | -16.9 |
-| slow_cold | -382.8 | -268.7 | -199.0 | -151.8 | -117.1 | -90.2 | -68.3 | -49.7 | -33.3 | -18.2 | -3.7 | 10.2 | 23.8 | 37.4 | 51.3 |
-| fast_hot | -157.5 | -111.3 | -85.6 | -69.4 | -58.1 | -49.8 | -43.4 | -38.1 | -33.7 | -29.8 | -26.5 | -23.4 | -20.5 | -17.7 | -15.1 |
+| typical | 1.9 | 2.3 | 2.7 | 3.2 | 3.8 | 4.4 | 5.2 | 6.2 | 7.3 | 8.7 | 10.4 | 12.4 | 14.9 | 17.9 | 21.6 |
+| slow | 13.1 | 14.2 | 15.4 | 16.7 | 18.2 | 19.9 | 21.7 | 23.9 | 26.3 | 29.2 | 32.6 | 36.6 | 41.3 | 46.8 | 53.4 |
+| fast | 0.1 | 0.1 | 0.2 | 0.2 | 0.3 | 0.4 | 0.6 | 0.7 | 1.0 | 1.3 | 1.7 | 2.2 | 2.9 | 3.7 | 4.8 |
+| slow_cold | 21.2 | 23.1 | 25.1 | 27.3 | 29.8 | 32.6 | 35.8 | 39.6 | 43.9 | 48.9 | 54.9 | 62.0 | 69.9 | 78.4 | 86.6 |
+| fast_hot | 0.9 | 1.0 | 1.1 | 1.3 | 1.4 | 1.6 | 1.8 | 2.1 | 2.3 | 2.7 | 3.0 | 3.4 | 3.9 | 4.5 | 5.1 |
+
+### Settle figure from the first sample to the second per code (dB)
+
+The settle bench's figure: the largest part of the step still missing on a 50 ps grid from the first sample to the second, against the step at the second.
+
+| Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 34.5 | 32.9 | 31.4 | 30.0 | 28.5 | 27.1 | 25.6 | 24.2 | 22.7 | 21.2 | 19.7 | 18.1 | 16.6 | 15.0 | 13.3 |
+| slow | 17.6 | 17.0 | 16.2 | 15.5 | 14.8 | 14.0 | 13.3 | 12.4 | 11.6 | 10.7 | 9.7 | 8.7 | 7.7 | 6.6 | 5.5 |
+| fast | 62.8 | 59.3 | 56.0 | 53.1 | 50.3 | 47.6 | 45.1 | 42.6 | 40.2 | 37.8 | 35.5 | 33.1 | 30.9 | 28.7 | 26.4 |
+| slow_cold | 13.5 | 12.7 | 12.0 | 11.3 | 10.5 | 9.7 | 8.9 | 8.1 | 7.2 | 6.2 | 5.2 | 4.2 | 3.1 | 2.1 | 1.2 |
+| fast_hot | 41.4 | 40.2 | 39.1 | 38.0 | 36.9 | 35.8 | 34.8 | 33.7 | 32.6 | 31.5 | 30.4 | 29.3 | 28.1 | 27.0 | 25.9 |
 
 ### Quality factor of the slowest pole per code
 
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 1.56 | 1.46 | 1.36 | 1.27 | 1.19 | 1.12 | 1.05 | 1.00 | 0.95 | 0.91 | 0.87 | 0.84 | 0.81 | 0.78 | 0.75 |
-| slow | 1.72 | 1.58 | 1.45 | 1.34 | 1.24 | 1.15 | 1.08 | 1.01 | 0.95 | 0.90 | 0.85 | 0.80 | 0.76 | 0.72 | 0.68 |
-| fast | 1.31 | 1.25 | 1.18 | 1.12 | 1.06 | 1.01 | 0.97 | 0.93 | 0.89 | 0.86 | 0.83 | 0.81 | 0.79 | 0.77 | 0.75 |
-| slow_cold | 1.93 | 1.74 | 1.58 | 1.43 | 1.31 | 1.20 | 1.10 | 1.01 | 0.93 | 0.86 | 0.79 | 0.72 | 0.66 | 0.59 | 0.51 |
-| fast_hot | 1.04 | 1.00 | 0.95 | 0.91 | 0.88 | 0.85 | 0.82 | 0.79 | 0.77 | 0.75 | 0.74 | 0.72 | 0.71 | 0.70 | 0.69 |
+| typical | real | real | real | real | real | real | real | real | real | real | real | real | real | real | real |
+| slow | real | real | real | real | real | real | real | real | real | real | real | real | real | real | real |
+| fast | real | real | real | real | real | real | real | real | real | real | real | real | real | real | real |
+| slow_cold | real | real | real | real | real | real | real | real | real | real | real | real | real | real | real |
+| fast_hot | real | real | real | real | real | real | real | real | real | real | real | real | real | real | real |
 
 ## Loop rules
 
-The rules are judged on the schematic's sizes with the model's segments. Every step between adjacent codes is judged. A search over the inverter width, VGA pair width and length, load drop and the code 15 target of the segment solve evaluated 762 candidates, of which 16 meet every rule that guards a binding row or the VGA headroom (C_M at both ends, T, C_int,eff and both headroom rules). Ranked by the rules they miss and then by the worst settling time constant at code 15 over the locked corners, with the most tail headroom taken among those within 10 %, it would take Wn 4 um, pair W 8 um, L 0.13 um, a 0.3 V load drop and a code 15 target of 132 fF, for 1.21 ns against 1.11 ns for the schematic's sizes (Wn 4 um, pair W 16 um), which miss C_int,eff at the best code among the guarding rules. The best figure any of those candidates reaches on the other rules is:
-
-- largest step between adjacent codes: 9.83 fF
-- nc swing of a nominal one over its room: 0.22
-- settling time constant, every code: inf ns
-
-A settling time constant of inf means that the part still missing at the first sample is at least as large as the step itself, so no one-pole time constant fits.
+The rules are judged on the schematic's sizes with the layout estimates, at every code and every step between adjacent codes. C_M and T are the DC figures of the plan's forms. The settle figure is the settle bench's at its default first sample, 1.7 ns after the charge ends.
 
 ### Locked corners
 
 | Rule | Worst corner | Value | Limit | Result |
 |---|---|---|---|---|
-| C_M magnitude at code 15 | fast | 110.58 fF | >= 105.00 fF | holds |
-| T at code 15 | slow | 0.66  | <= 0.75  | holds |
-| C_M magnitude at code 1 | typical | 8.00 fF | <= 16.00 fF | holds |
-| largest step between adjacent codes | slow | 9.29 fF | <= 10.00 fF | holds |
-| C_int,eff at the best code | fast | 4.82 fF | <= 4.50 fF | MISSED |
-| nc swing of a nominal one over its room | slow | 0.19  | <= 0.50  | holds |
-| settling time constant, every code | typical | inf ns | <= 0.55 ns | MISSED |
-| VGA tail, follower source and vb leg headroom, every code | slow | 0.21 V | >= 0.15 V | holds |
-| VGA pair and cascode margin over saturation, every code | slow | 0.05 V | >= 0.00 V | holds |
+| C_M magnitude at code 15 | fast | 126.70 fF | >= 105.00 fF | holds |
+| T at code 15 | slow | 0.78  | <= 0.75  | MISSED |
+| C_M magnitude at code 1 | slow | 13.78 fF | <= 16.00 fF | holds |
+| largest step between adjacent codes | slow | 11.63 fF | <= 10.00 fF | MISSED |
+| C_int,eff at the best code | fast | 4.14 fF | <= 4.50 fF | holds |
+| nc swing of a nominal one over its room | slow | 0.32  | <= 0.50  | holds |
+| settle figure from the first sample to the second, every code | slow | 5.45 dB | >= 30.00 dB | MISSED |
+| VGA tail, follower source and vb leg headroom, every code | slow | 0.13 V | >= 0.15 V | MISSED |
+| VGA pair and cascode margin over saturation, every code | slow | -0.02 V | >= 0.00 V | MISSED |
 
 ### Crossing corners (printed only)
 
 | Rule | Worst corner | Value | Limit | Result |
 |---|---|---|---|---|
-| C_M magnitude at code 15 | fast_hot | 73.66 fF | >= 105.00 fF | MISSED |
-| T at code 15 | slow_cold | 0.81  | <= 0.75  | MISSED |
-| C_M magnitude at code 1 | slow_cold | 14.38 fF | <= 16.00 fF | holds |
-| largest step between adjacent codes | slow_cold | 14.97 fF | <= 10.00 fF | MISSED |
-| C_int,eff at the best code | fast_hot | 6.03 fF | <= 4.50 fF | MISSED |
-| nc swing of a nominal one over its room | slow_cold | 0.40  | <= 0.50  | holds |
-| settling time constant, every code | slow_cold | inf ns | <= 0.55 ns | MISSED |
-| VGA tail, follower source and vb leg headroom, every code | slow_cold | 0.15 V | >= 0.15 V | MISSED |
-| VGA pair and cascode margin over saturation, every code | fast_hot | 0.02 V | >= 0.00 V | holds |
+| C_M magnitude at code 15 | fast_hot | 83.57 fF | >= 105.00 fF | MISSED |
+| T at code 15 | slow_cold | 0.98  | <= 0.75  | MISSED |
+| C_M magnitude at code 1 | slow_cold | 27.34 fF | <= 16.00 fF | MISSED |
+| largest step between adjacent codes | slow_cold | 16.89 fF | <= 10.00 fF | MISSED |
+| C_int,eff at the best code | fast_hot | 5.49 fF | <= 4.50 fF | MISSED |
+| nc swing of a nominal one over its room | slow_cold | 3.89  | <= 0.50  | MISSED |
+| settle figure from the first sample to the second, every code | slow_cold | 1.24 dB | >= 30.00 dB | MISSED |
+| VGA tail, follower source and vb leg headroom, every code | slow_cold | 0.00 V | >= 0.15 V | MISSED |
+| VGA pair and cascode margin over saturation, every code | slow_cold | -1.19 V | >= 0.00 V | MISSED |
+
+## Model against the schematic benches
+
+The model here is at schematic level (no layout estimates). The bench figures are those of `signoff sim signoff/firn.toml cint settle cm loop --schematic --corner CORNER` in sizing/bench_figures.csv, run on schematic/fe_core.spice at blob 232e766f31cb, which is the schematic the model reads here. A1 and A0 come from the cm bench at 25 MHz, the missing part at the first sample from the steps that the settle bench logs, and the supply from the cint bench. The difference is the model's less the bench's, in percent of the bench or in dB.
+
+| Figure | Corner | Model | Bench | Difference |
+|---|---|---|---|---|
+| abs(A0) at code 15 | typical | 25.993 | 25.101 | +4 % |
+| A1 at code 1 | typical | 0.181 | 0.168 | +8 % |
+| A1 at code 15 | typical | 1.064 | 0.980 | +9 % |
+| abs(C_M) at code 1, 25 MHz | typical | 13.6 fF | 10.5 fF | +30 % |
+| abs(C_M) at code 15, 25 MHz | typical | 140.9 fF | 121.6 fF | +16 % |
+| largest step between adjacent codes, 25 MHz | typical | 9.6 fF | 8.4 fF | +14 % |
+| T at code 15 (model at DC, bench at its peak) | typical | 0.709 | 0.636 | +12 % |
+| C_int,eff, least over codes | typical | 2.5 fF | 3.2 fF | -23 % |
+| part missing at the first sample, code 15 | typical | 19.6 % | 7.3 % | +169 % |
+| settle figure, least over codes | typical | 14.2 dB | 22.8 dB | -8.6 dB |
+| fe_core supply with rst high | typical | 393.7 uA | 405.8 uA | -3 % |
+| abs(A0) at code 15 | slow | 24.817 | 23.558 | +5 % |
+| A1 at code 1 | slow | 0.184 | 0.145 | +27 % |
+| A1 at code 15 | slow | 1.115 | 0.869 | +28 % |
+| abs(C_M) at code 1, 25 MHz | slow | 13.0 fF | 6.1 fF | +113 % |
+| abs(C_M) at code 15, 25 MHz | slow | 150.0 fF | 105.3 fF | +42 % |
+| largest step between adjacent codes, 25 MHz | slow | 10.9 fF | 7.9 fF | +38 % |
+| T at code 15 (model at DC, bench at its peak) | slow | 0.836 | 0.624 | +34 % |
+| C_int,eff, least over codes | slow | 1.4 fF | 3.1 fF | -57 % |
+| part missing at the first sample, code 15 | slow | 56.2 % | 22.6 % | +149 % |
+| settle figure, least over codes | slow | 5.0 dB | 12.9 dB | -7.9 dB |
+| fe_core supply with rst high | slow | 340.6 uA | 323.5 uA | +5 % |
+| abs(A0) at code 15 | fast | 26.492 | 26.001 | +2 % |
+| A1 at code 1 | fast | 0.182 | 0.181 | +1 % |
+| A1 at code 15 | fast | 1.024 | 1.008 | +2 % |
+| abs(C_M) at code 1, 25 MHz | fast | 13.0 fF | 11.9 fF | +9 % |
+| abs(C_M) at code 15, 25 MHz | fast | 125.0 fF | 118.2 fF | +6 % |
+| largest step between adjacent codes, 25 MHz | fast | 8.2 fF | 7.8 fF | +4 % |
+| T at code 15 (model at DC, bench at its peak) | fast | 0.590 | 0.576 | +2 % |
+| C_int,eff, least over codes | fast | 3.6 fF | 3.9 fF | -7 % |
+| part missing at the first sample, code 15 | fast | 3.2 % | -1.8 % | +279 % |
+| settle figure, least over codes | fast | 29.9 dB | 32.7 dB | -2.8 dB |
+| fe_core supply with rst high | fast | 499.6 uA | 539.2 uA | -7 % |
+
+### abs(C_M) at 25 MHz per code (fF)
+
+| Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical, model | 13.6 | 22.5 | 31.4 | 40.3 | 49.2 | 58.2 | 67.1 | 76.1 | 85.1 | 94.1 | 103.2 | 112.2 | 121.7 | 131.2 | 140.9 |
+| typical, bench | 10.5 | 18.4 | 26.2 | 34.0 | 41.8 | 49.6 | 57.5 | 65.3 | 73.1 | 81.0 | 88.8 | 96.6 | 104.9 | 113.2 | 121.6 |
+| slow, model | 13.0 | 21.9 | 31.0 | 40.2 | 49.5 | 58.9 | 68.4 | 78.0 | 87.7 | 97.6 | 107.6 | 117.7 | 128.3 | 139.1 | 150.0 |
+| slow, bench | 6.1 | 12.7 | 19.3 | 26.0 | 32.8 | 39.6 | 46.5 | 53.5 | 60.5 | 67.6 | 74.7 | 81.9 | 89.6 | 97.4 | 105.3 |
+| fast, model | 13.0 | 21.2 | 29.3 | 37.4 | 45.5 | 53.5 | 61.4 | 69.4 | 77.2 | 85.1 | 92.9 | 100.6 | 108.8 | 116.9 | 125.0 |
+| fast, bench | 11.9 | 19.8 | 27.5 | 35.3 | 42.9 | 50.5 | 58.1 | 65.6 | 73.0 | 80.4 | 87.8 | 95.1 | 102.8 | 110.5 | 118.2 |
+
+### Part of the step missing at the first sample per code (%)
+
+| Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical, model | 1.0 | 1.2 | 1.5 | 1.9 | 2.3 | 2.9 | 3.5 | 4.3 | 5.3 | 6.6 | 8.1 | 10.0 | 12.4 | 15.6 | 19.6 |
+| typical, bench | -1.3 | -1.2 | -1.1 | -1.0 | -0.9 | -0.7 | -0.4 | -0.0 | 0.4 | 1.0 | 1.8 | 2.7 | 4.0 | 5.7 | 7.3 |
+| slow, model | 9.6 | 10.6 | 11.8 | 13.0 | 14.5 | 16.3 | 18.2 | 20.6 | 23.3 | 26.5 | 30.3 | 34.9 | 40.6 | 47.6 | 56.2 |
+| slow, bench | 6.0 | 6.4 | 6.9 | 7.4 | 8.0 | 8.7 | 9.5 | 10.4 | 11.4 | 12.6 | 13.9 | 15.4 | 17.4 | 19.8 | 22.6 |
+| fast, model | 0.0 | 0.0 | 0.1 | 0.1 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.7 | 1.0 | 1.3 | 1.8 | 2.4 | 3.2 |
+| fast, bench | -1.4 | -1.5 | -1.6 | -1.7 | -1.8 | -1.9 | -2.0 | -2.1 | -2.2 | -2.3 | -2.3 | -2.3 | -2.2 | -2.0 | -1.8 |
 
 ## TIA settling and the first sample
 
-The nodal model has in, tia, g1, nc and mid, the pair's sources and drains, both load nodes and the degeneration segments node by node, with the switches open. The time constant is the settle bench's: a 200-electron charge leaves in for 100 ps from 0.2 ns after rst starts to fall, and tau is the one-pole time constant that leaves the part of nc's step still missing 1.7 ns after the charge ends, at the first sample, with the step taken 1 ns before the bit ends. A negative missing part is an overshoot. The schematic column evaluates the model as the settle bench sees the schematic: the schematic's segments, and no MIM fringe, extracted divider or well parasitic and no wiring. The slowest pole is real wherever its quality factor reads real, and the next two columns then give the slowest complex pair.
+The nodal model has in, tia, g1, nc and mid, the pair's sources and drains, both load nodes and every attenuator unit's own nodes, with the switches that open at integration open. The charge is the settle bench's: 200 electrons leave in for 100 ps from 0.2 ns after rst starts to fall. The missing part is taken at the first sample, 1.7 ns after the charge ends, against the step at the second sample, and is negative for an overshoot. The schematic columns are the model without the layout estimates. The slowest pole is real wherever its quality factor reads real, and the next two columns then give the slowest complex pair.
 
-| Corner | tau at code 15 (ns) | missing at the first sample | rejection (dB) | schematic tau (ns) | schematic missing | slowest pole (1/ns) | its Q | complex pair (1/ns) | its Q | its overshoot | delay for 30 dB (ns) |
+| Corner | missing at the first sample, code 15 | settle figure, code 15 (dB) | least settle figure (dB) | schematic missing, code 15 | schematic least settle figure (dB) | slowest pole (1/ns) | its Q | complex pair (1/ns) | its Q | its overshoot | delay for 30 dB at code 15 (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0.67 | -7.8 % | 22.2 | 0.71 | -9.1 % | -0.85 +/- j0.95 | 0.75 | -0.85 | 0.75 | 6.0 % | 4.2 |
-| slow | 1.11 | 21.5 % | 13.4 | 1.50 | 32.1 % | -0.67 +/- j0.61 | 0.68 | -0.67 | 0.68 | 3.2 % | 5.7 |
-| fast | 0.96 | -16.9 % | 15.4 | 1.08 | -20.7 % | -1.15 +/- j1.30 | 0.75 | -1.15 | 0.75 | 6.1 % | 3.1 |
-| slow_cold | 2.54 | 51.3 % | 5.8 | 9.63 | 83.8 % | -0.69 +/- j0.16 | 0.51 | -0.69 | 0.51 | 0.0 % | 6.6 |
-| fast_hot | 0.90 | -15.1 % | 16.4 | 1.04 | -19.4 % | -1.13 +/- j1.08 | 0.69 | -1.13 | 0.69 | 3.7 % | 3.5 |
+| typical | 21.6 % | 13.3 | 13.3 (code 15) | 19.6 % | 14.2 (code 15) | -0.96 | real | -10.06 | 0.62 | 1.3 % | 4.0 |
+| slow | 53.4 % | 5.5 | 5.5 (code 15) | 56.2 % | 5.0 (code 15) | -0.40 | real | -8.38 | 0.62 | 1.3 % | 8.9 |
+| fast | 4.8 % | 26.4 | 26.4 (code 15) | 3.2 % | 29.9 (code 15) | -1.88 | real | -12.68 | 0.61 | 1.1 % | 2.2 |
+| slow_cold | 86.6 % | 1.2 | 1.2 (code 15) | |  | -0.03 | real | -9.10 | 0.61 | 1.1 % | 14.4 |
+| fast_hot | 5.1 % | 25.9 | 25.9 (code 15) | |  | -1.88 | real | -9.82 | 0.61 | 1.1 % | 2.3 |
 
 ## Reset
 
-Reset closed for 4 ns after a 5,000-electron bit at code 15, with g1 pulled back to vb through its restore switch at the same time. The limit on in is 40 uV. The table is for the schematic's switch (NMOS 1 um); the smallest that meets the limit at slow_cold is NMOS 1.5 um, PMOS 3 um.
+Reset closed for 4 ns after a 5,000-electron bit at code 15, with g1 pulled back to vb through its restore switch at the same time. The limit on in is 40 uV. The table is for the schematic's switch (NMOS 0.5 um); the smallest that meets the limit at slow_cold is NMOS 2 um, PMOS 4 um.
 
 | Corner | R_on (kOhm) | restore R_on (kOhm) | start on in (mV) | start on tia (mV) | slowest tau (ns) | residual on in (uV) |
 |---|---|---|---|---|---|---|
-| typical | 2.58 | 2.05 | -7.97 | 207.2 | 0.114 | 0.00 |
-| slow | 6.73 | 2.15 | -10.65 | 264.2 | 0.308 | 0.09 |
-| fast | 1.31 | 1.32 | -6.28 | 166.3 | 0.055 | 0.00 |
-| slow_cold | 22.71 | 1.63 | -15.51 | 465.7 | 0.743 | 224.86 |
-| fast_hot | 2.09 | 2.05 | -6.08 | 132.9 | 0.098 | 0.00 |
+| typical | 5.16 | 3.26 | -10.16 | 264.2 | 0.194 | 0.00 |
+| slow | 13.46 | 3.25 | -16.43 | 407.6 | 0.480 | 2.12 |
+| fast | 2.62 | 2.53 | -7.30 | 193.4 | 0.163 | 0.00 |
+| slow_cold | 45.43 | 2.56 | -23.70 | 465.7 | 1.139 | 1413.10 |
+| fast_hot | 4.17 | 3.70 | -6.67 | 145.9 | 0.232 | 0.00 |
 
-Channel charge at the fast corner, released half to each side when reset opens: NMOS 610 electrons and PMOS 676 holes per side. The dummies take up these halves to first order. Without them the net half-charge of 67 electrons would step tia by 2 mV at code 15, against the 30 mV pedestal budget.
+Channel charge at the fast corner, released half to each side when reset opens: NMOS 305 electrons and PMOS 338 holes per side. The dummies take up these halves to first order. Without them the net half-charge of 33 electrons would step tia by 1 mV at code 15, against the 30 mV pedestal budget.
 
 ## Noise
 
-Equation (4) with the CDS weighting over a 13 ns window and the TIA's own bandwidth, at code 15. Only the inverter is counted; the other entries of the budget are carried as budgeted.
+Equation (4) with the CDS weighting over a 13 ns window and the bandwidth of the slowest pole, at code 15. Only the inverter is counted; the other entries of the budget are carried as budgeted.
 
 | Corner | Gamma | C noise (fF) | thermal (e) | flicker (e) | with the rest of the budget (e) |
 |---|---|---|---|---|---|
-| typical | 1.11 | -51.6 | 31 | 10 | 50 |
-| slow | 1.10 | -64.0 | 45 | 12 | 60 |
-| fast | 1.12 | -35.9 | 12 | 6 | 40 |
-| slow_cold | 1.07 | -125.8 | 51 | 15 | 65 |
-| fast_hot | 1.13 | -0.5 | 0 | 0 | 37 |
+| typical | 1.11 | -73.3 | 36 | 13 | 55 |
+| slow | 1.10 | -90.5 | 42 | 15 | 60 |
+| fast | 1.12 | -53.8 | 24 | 10 | 48 |
+| slow_cold | 1.07 | -170.7 | 12 | 6 | 42 |
+| fast_hot | 1.13 | -12.3 | 9 | 3 | 41 |
 
-Budget: TIA thermal 70, TIA flicker 30, VGA 20, reset 10, post-amplifier and later 30, 85 in quadrature.
+Budget: TIA thermal 70, TIA flicker 30, VGA 20, bias lines 15, reset 10, post-amplifier and later 30, 86 in quadrature.
 
 ## Swing at code 15
 
 | Corner | tia DC (V) | tia swing (mV) | tia room (mV) | nc DC (V) | nc swing (mV) | nc room (mV) | base DC (V) | base swing (mV) | base linear (mV) | output DC (V) | output swing (mV) | follower (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0.553 | 50 | 547 | 0.794 | 45 | 285 | 1.400 | 15 | 73 | 1.409 | 15 | 0.600 |
-| slow | 0.504 | 63 | 476 | 0.866 | 59 | 315 | 1.250 | 20 | 81 | 1.249 | 19 | 0.477 |
-| fast | 0.604 | 40 | 616 | 0.732 | 35 | 255 | 1.550 | 12 | 66 | 1.568 | 12 | 0.716 |
-| slow_cold | 0.514 | 117 | 466 | 0.933 | 123 | 308 | 1.250 | 41 | 81 | 1.251 | 45 | 0.405 |
-| fast_hot | 0.492 | 32 | 488 | 0.658 | 24 | 259 | 1.250 | 8 | 67 | 1.267 | 7 | 0.494 |
+| typical | 0.553 | 63 | 547 | 0.874 | 65 | 303 | 1.400 | 22 | 115 | 1.374 | 22 | 0.600 |
+| slow | 0.504 | 98 | 476 | 0.954 | 106 | 335 | 1.250 | 35 | 127 | 1.210 | 34 | 0.477 |
+| fast | 0.604 | 46 | 616 | 0.803 | 46 | 273 | 1.550 | 15 | 105 | 1.537 | 16 | 0.716 |
+| slow_cold | 0.514 | 1006 | 466 | 1.009 | 1277 | 328 | 1.250 | 426 | 131 | 1.213 | 453 | 0.405 |
+| fast_hot | 0.492 | 35 | 488 | 0.740 | 29 | 276 | 1.250 | 10 | 103 | 1.235 | 9 | 0.494 |
 
 ## Post-amplifier
 
 | Corner | V_BE (V) | emitters (V) | tail node, lowest (V) | gain from bases | nc to output | off-side V_CE (V) | on-side V_CE, least (V) | Result |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.745 | 0.655 | 0.562 | 1.00 | 0.33 | 0.99 | 0.70 | holds |
-| slow | 0.688 | 0.562 | 0.457 | 0.97 | 0.32 | 0.95 | 0.62 | holds |
-| fast | 0.814 | 0.736 | 0.655 | 1.05 | 0.35 | 1.04 | 0.78 | holds |
-| slow_cold | 0.825 | 0.425 | 0.293 | 1.09 | 0.36 | 1.08 | 0.69 | linear range |
-| fast_hot | 0.670 | 0.580 | 0.503 | 0.91 | 0.30 | 0.91 | 0.66 | holds |
+| typical | 0.745 | 0.655 | 0.517 | 1.00 | 0.33 | 1.06 | 0.64 | holds |
+| slow | 0.688 | 0.562 | 0.397 | 0.98 | 0.33 | 1.03 | 0.54 | holds |
+| fast | 0.814 | 0.736 | 0.618 | 1.04 | 0.35 | 1.11 | 0.74 | holds |
+| slow_cold | 0.825 | 0.425 | -0.228 | 1.07 | 0.36 | 1.16 | -0.37 | tail headroom, on-side saturation, linear range |
+| fast_hot | 0.670 | 0.580 | 0.468 | 0.94 | 0.31 | 0.98 | 0.62 | holds |
 
 The tail mirror needs 0.15 V at the lowest tail node, reached with twice the pedestal plus 1,500 electrons on the bases. The off-side V_CE is the overload case, with the other side carrying the whole tail, against the 1.4 V row. The on side must keep 0.3 V out of saturation.
 
@@ -269,22 +329,23 @@ The tail mirror needs 0.15 V at the lowest tail node, reached with twice the ped
 | Block | Budget (mA) | typical | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | TIA | 0.35 | 0.094 | 0.041 | 0.199 | 0.020 | 0.104 |
-| VGA and DC loop | 0.40 | 0.100 | 0.100 | 0.100 | 0.100 | 0.100 |
+| VGA and DC loop | 0.40 | 0.250 | 0.250 | 0.250 | 0.250 | 0.250 |
 | post-amplifier | 0.35 | 0.040 | 0.040 | 0.040 | 0.040 | 0.040 |
 | CDS sampler | 0.05 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | comparator with followers | 0.45 | 0.100 | 0.100 | 0.100 | 0.100 | 0.100 |
-| bias distribution and ibias | 0.15 | 0.070 | 0.070 | 0.070 | 0.070 | 0.070 |
-| total | 1.75 | 0.404 | 0.351 | 0.510 | 0.330 | 0.414 |
+| bias distribution and ibias | 0.15 | 0.090 | 0.090 | 0.090 | 0.090 | 0.090 |
+| total | 1.75 | 0.574 | 0.521 | 0.680 | 0.500 | 0.584 |
 
-The inverter current follows the corner. Every other block is fed from the 10 uA ibias through mirrors and is given at its design current. The VGA row holds both tails, the follower, the DC loop amplifier (about 60 nA) and the vb replica's leg. The bias row holds ibias and six mirror legs of 10 uA over the chain, of which fe_core has two (pb and pbt).
+The inverter current follows the corner. Every other block is fed from the 10 uA ibias through mirrors and is given at its design current, the fe_core mirrors at their width ratios. The VGA row holds both tails, the follower, the DC loop amplifier and the vb replica's leg. The bias row holds ibias, the pb and pbt legs of fe_core and 4 legs of 10 uA for the rest of the chain.
 
 ## Model limits
 
-- Per-um device figures come from devices of two 1 um fingers in the tables, with the body on the source. Drawn devices with other finger widths differ by a few percent in gm. The PMOS body effect is a square-root law fitted to ngspice at typical and used at every corner.
-- The tables hold no 1 um device, no n-well and no rppd or MIM parasitic. The 1 um tails are held to 0.15 V, the tails' and the follower source's gds are scaled from the 0.5 um table, and the rppd, MIM, well and divider figures are the constants named in sizing/front_end.py, taken at typical except for the MIM area and the rppd resistance. The divider's terminal shunts on nc and in are those of the default cap_divider (c2_units 10), because doc/primitives.md gives none for two C2 units. Wiring on g1, each pair source, nl1 and nc is an estimate (1, 2, 2 and 3 fF) until fe_core is drawn.
-- vb, g2, pbt and pb are AC ground in the nodal model. The transistor-level fe_core moves them a little through the tails' and the pair's gate overlaps; holding vb and pbt on 1 uF in a copy of the settle deck moved its tau at code 15 and typical by 2 %. The DC loop is taken to balance the pair exactly and is cut during integration.
-- The model's gain rises faster with the degeneration than the transistor level's. With the schematic's segments and as the schematic stands, it gives abs(C_M) of 1.2 fF at code 1 and 135.5 fF at code 15 at 25 MHz and typical, where sizing/segments.py sized them for 8 and 124 fF on the transistor-level fe_core. Its own segment 1 is therefore much shorter than the schematic's.
+- Per-um device figures come from devices of two 1 um fingers in the tables, with the body on the source. Drawn devices with other finger widths differ by a few percent in gm. The PMOS body effect is a square-root law fitted to ngspice at typical and used at every corner. The saturated sweep holds V_DS at half of vdd, so the pair's and cascodes' g_ds are read there, although they sit at about 0.3 V.
+- The tables hold no 1 um device, no n-well and no rppd or MIM parasitic. The rppd, MIM, well and divider figures are the constants named in sizing/front_end.py, taken at typical except for the MIM area and the rppd resistance. The divider's terminal shunts on nc and in are those of the default cap_divider (c2_units 10), because doc/primitives.md gives none for two C2 units. The layout estimates put 1 fF of fringe on every MIM and wiring on g1, each pair source, nl1 and nc (3, 1, 2 and 3 fF) until fe_core is drawn.
+- The attenuator switches' on resistance is read at the top of the tables' V_GS sweep where vdd lies above it (slow and fast), and an open switch's strips at the sweep's least V_GS, 0.2 V.
+- vb, g2, pbt and pb are AC ground in the nodal model, and the DC loop is taken to balance the pair exactly and is cut during integration. The model has no path that lets nc drift back after its step. The settle bench's step falls back slowly after its peak, so its first sample reads as an overshoot against the step at the second, of up to 1.3 % at typical and 2.3 % at fast.
+- The small-signal figures assume that every device of the VGA is saturated. At slow the headroom table gives the follower's source 0.126 V and the pair and cascodes 0.006 and -0.021 V over their saturation voltage, and there the model reads A1 at code 15 +28 % from the cm bench.
 - The reset model takes the inverter small-signal, although tia starts hundreds of millivolts from its operating point. The recovery bench, not this model, measures the recovery row.
-- The noise counts the inverter only. At code 15 the negative capacitance over-compensates the input capacitance, so the capacitance of equation (4) is negative and the estimate is small there. The VGA, reset and later stages are carried at their budgets.
+- The noise counts the inverter only. Where the negative capacitance over-compensates the input capacitance, the capacitance of equation (4) is negative and the estimate is small there. The VGA, bias lines, reset and later stages are carried at their budgets.
 - The comparator follower level is the preamplifier collector at balance less one V_BE, with no load on the follower.
 
