@@ -1,8 +1,3 @@
-# Runs the cint, settle, cm and loop benches on the fe_core schematic at the locked corners
-# and writes their figures per code to sizing/bench_figures.csv, which the sizing report
-# compares with the model.
-# Usage: tclsh sizing/bench_figures.tcl [CSV]    (from the project's root)
-
 package require sha1
 
 set corners {typical slow fast}
@@ -43,7 +38,10 @@ proc blob {path} {
 
 set root [pwd]
 if {![file isfile $root/signoff/firn.toml]} {
-    fail "run from the project's root"
+    fail "run from the project's root: tclsh sizing/bench_figures.tcl \[CSV\]"
+}
+if {[auto_execok signoff] eq ""} {
+    fail "signoff is not on PATH"
 }
 set target [expr {$argc ? [lindex $argv 0] : "$root/sizing/bench_figures.csv"}]
 
