@@ -15,8 +15,8 @@ SCHEMATIC = Path(__file__).resolve().parent.parent / "schematic" / "fe_core.spic
 # Bit timing at 50 Mbit/s, in seconds
 TBIT = 20e-9
 T_RESET = 0.2 * TBIT
-T_WINDOW = 13e-9
-T_FIRST_SAMPLE = 2e-9        # after rst falls, the settle bench's clamp_delay
+T_FIRST_SAMPLE = 4e-9        # after rst falls, the default clamp_delay of the settle and cint benches
+T_WINDOW = TBIT - T_RESET - T_FIRST_SAMPLE - 1e-9
 
 # Probe charge of the settle bench: it starts two rst edges after rst starts to fall and lasts
 # 100 ps, and the bench reads nc from the first sample to 1 ns before the bit ends, on a 50 ps

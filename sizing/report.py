@@ -55,6 +55,10 @@ def decibels(missing):
     return f"{-20 * math.log10(abs(missing)):.1f}"
 
 
+def listed(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def blob(path):
     """Git's blob hash of a file, its first 12 digits."""
     data = Path(path).read_bytes()
@@ -395,6 +399,8 @@ def comparison_rows(data):
         for name, model, measured, unit, scale in figures:
             if unit == "dB":
                 difference = f"{model - measured:+.1f} dB"
+            elif unit == "%":
+                difference = f"{(model - measured) * 100:+.1f} % of the step"
             elif unreadable(model) or measured == 0:
                 difference = "none"
             else:
@@ -416,7 +422,7 @@ def comparison_section(data, add):
            "different schematics.")
         + " A1 and A0 come from the cm bench at 25 MHz, the missing part at the first sample from the steps that "
         "the settle bench logs, and the supply from the cint bench. The difference is the model's less the "
-        "bench's, in percent of the bench or in dB.")
+        "bench's, in percent of the bench, in dB, or for the missing part in percent of the step.")
     add("")
     add("| Figure | Corner | Model | Bench | Difference |")
     add("|---|---|---|---|---|")
@@ -609,7 +615,7 @@ def limits_section(data, add):
     add("- vb, g2, pbt and pb are AC ground in the nodal model, and the DC loop is taken to balance the pair "
         "exactly and is cut during integration. The model has no path that lets nc drift back after its step"
         + (". The settle bench's step falls back slowly after its peak, so its first sample reads as an overshoot "
-           "against the step at the second, of up to " + " and ".join(drift) + "." if drift else "."))
+           "against the step at the second, of up to " + listed(drift) + "." if drift else "."))
     rows = data["result"]["slow"].values()
     room = {name: min(x["headroom"][name] for x in rows) for name in ("follower_source", "pair", "cascode")}
     a1 = data["schematic_result"]["slow"][15]["a1"] / bench_value(data["bench"], "a1", "slow", 15) - 1

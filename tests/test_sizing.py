@@ -503,6 +503,14 @@ def test_bench_definition_on_the_nodal_model_equals_equation_5_at_low_frequency(
 
 # SETTLE BENCH QUANTITY
 
+@pytest.mark.parametrize("deck", ["settle", "cint"])
+def test_first_sample_is_the_benches_default_clamp_delay(deck):
+    found = re.findall(r"^\.param clamp_delay=(\S+)n$", (ROOT / f"benches/{deck}.sp").read_text(), re.M)
+    assert len(found) == 1
+    assert float(found[0]) * 1e-9 == pytest.approx(fe.T_FIRST_SAMPLE)
+    assert fe.T_WINDOW == pytest.approx(fe.TBIT - fe.T_RESET - fe.T_FIRST_SAMPLE - 1e-9)
+
+
 def two_node(c_a=50 * FF, c_b=20 * FF, g=1e-4):
     return np.diag([c_a, c_b]), np.array([[g + 1e-15, -g], [-g, g]]), c_a * c_b / (g * (c_a + c_b))
 
@@ -924,9 +932,9 @@ def bench_steps(tmp_path_factory):
 
 @pytest.mark.slow
 @pytest.mark.xfail(strict=True, reason="miss: at typical, code 15, the nodal model of the schematic leaves "
-                   "19.6 % of the step missing at the first sample where the settle bench logs 7.3 % (+8.6 dB "
-                   "against 3.5 dB allowed); its A0 A1 at code 15 is 12 % above the cm bench's and its C_int,eff "
-                   "2.46 fF against the cint bench's 3.19 fF")
+                   "2.63 % of the step missing at the first sample, 4 ns after rst falls, where the settle bench "
+                   "logs an overshoot of 0.76 %; the model's slowest pole is real near 1 ns, its A0 A1 at code 15 "
+                   "12 % above the cm bench's and its C_int,eff 2.46 fF against the cint bench's 3.19 fF")
 def test_settle_bench_agrees_with_the_nodal_model_of_the_schematic(tables, design, bench_steps):
     typical = tables["typical"]
     model = fe.front_end(typical, fe.schematic_level(design), typical, 15)["missing"]

@@ -1,6 +1,6 @@
 # Hand sizing report
 
-Written by sizing/firn_sizing.py from the tables in sizing/tables and the sizes of schematic/fe_core.spice, at commit 59d7238.
+Written by sizing/firn_sizing.py from the tables in sizing/tables and the sizes of schematic/fe_core.spice, at commit 09ab7ba with uncommitted changes in sizing/.
 The tables come from ngspice sweeps of the kit's devices. Every model figure here is computed from them with the equations and nodal models of the sizing code, not from a circuit simulation. The figures of the schematic benches come from sizing/bench_figures.csv, written by sizing/bench_figures.tcl. Crossing corners are printed, not held to the rules.
 
 ## Sizes
@@ -140,11 +140,11 @@ The cm bench's definition on the nodal model at 25 MHz: input capacitance at cod
 
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 1.9 | 2.3 | 2.7 | 3.2 | 3.8 | 4.4 | 5.2 | 6.2 | 7.3 | 8.7 | 10.4 | 12.4 | 14.9 | 17.9 | 21.6 |
-| slow | 13.1 | 14.2 | 15.4 | 16.7 | 18.2 | 19.9 | 21.7 | 23.9 | 26.3 | 29.2 | 32.6 | 36.6 | 41.3 | 46.8 | 53.4 |
-| fast | 0.1 | 0.1 | 0.2 | 0.2 | 0.3 | 0.4 | 0.6 | 0.7 | 1.0 | 1.3 | 1.7 | 2.2 | 2.9 | 3.7 | 4.8 |
-| slow_cold | 21.2 | 23.1 | 25.1 | 27.3 | 29.8 | 32.6 | 35.8 | 39.6 | 43.9 | 48.9 | 54.9 | 62.0 | 69.9 | 78.4 | 86.6 |
-| fast_hot | 0.9 | 1.0 | 1.1 | 1.3 | 1.4 | 1.6 | 1.8 | 2.1 | 2.3 | 2.7 | 3.0 | 3.4 | 3.9 | 4.5 | 5.1 |
+| typical | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.1 | 0.1 | 0.2 | 0.3 | 0.4 | 0.6 | 0.9 | 1.4 | 2.1 | 3.2 |
+| slow | 0.9 | 1.1 | 1.4 | 1.6 | 2.0 | 2.5 | 3.0 | 3.8 | 4.7 | 6.0 | 7.7 | 10.1 | 13.3 | 17.7 | 23.9 |
+| fast | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.1 |
+| slow_cold | 2.9 | 3.5 | 4.2 | 5.1 | 6.3 | 7.8 | 9.6 | 12.1 | 15.3 | 19.6 | 25.5 | 33.5 | 43.8 | 56.5 | 70.7 |
+| fast_hot | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.1 | 0.1 |
 
 ### Settle figure from the first sample to the second per code (dB)
 
@@ -152,11 +152,11 @@ The settle bench's figure: the largest part of the step still missing on a 50 ps
 
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 34.5 | 32.9 | 31.4 | 30.0 | 28.5 | 27.1 | 25.6 | 24.2 | 22.7 | 21.2 | 19.7 | 18.1 | 16.6 | 15.0 | 13.3 |
-| slow | 17.6 | 17.0 | 16.2 | 15.5 | 14.8 | 14.0 | 13.3 | 12.4 | 11.6 | 10.7 | 9.7 | 8.7 | 7.7 | 6.6 | 5.5 |
-| fast | 62.8 | 59.3 | 56.0 | 53.1 | 50.3 | 47.6 | 45.1 | 42.6 | 40.2 | 37.8 | 35.5 | 33.1 | 30.9 | 28.7 | 26.4 |
-| slow_cold | 13.5 | 12.7 | 12.0 | 11.3 | 10.5 | 9.7 | 8.9 | 8.1 | 7.2 | 6.2 | 5.2 | 4.2 | 3.1 | 2.1 | 1.2 |
-| fast_hot | 41.4 | 40.2 | 39.1 | 38.0 | 36.9 | 35.8 | 34.8 | 33.7 | 32.6 | 31.5 | 30.4 | 29.3 | 28.1 | 27.0 | 25.9 |
+| typical | 78.9 | 75.2 | 71.7 | 68.3 | 64.9 | 61.5 | 58.2 | 54.8 | 51.5 | 48.0 | 44.5 | 40.9 | 37.4 | 33.7 | 30.0 |
+| slow | 40.6 | 39.0 | 37.3 | 35.7 | 33.9 | 32.2 | 30.4 | 28.5 | 26.5 | 24.4 | 22.2 | 19.9 | 17.5 | 15.1 | 12.4 |
+| fast | 142.7 | 134.4 | 126.9 | 119.9 | 113.4 | 107.3 | 101.5 | 95.8 | 90.3 | 84.9 | 79.5 | 74.2 | 69.1 | 64.0 | 59.0 |
+| slow_cold | 30.8 | 29.1 | 27.5 | 25.8 | 24.0 | 22.2 | 20.3 | 18.4 | 16.3 | 14.1 | 11.9 | 9.5 | 7.2 | 5.0 | 3.0 |
+| fast_hot | 94.8 | 92.0 | 89.3 | 86.7 | 84.2 | 81.7 | 79.2 | 76.7 | 74.2 | 71.6 | 69.0 | 66.3 | 63.7 | 61.1 | 58.5 |
 
 ### Quality factor of the slowest pole per code
 
@@ -170,7 +170,7 @@ The settle bench's figure: the largest part of the step still missing on a 50 ps
 
 ## Loop rules
 
-The rules are judged on the schematic's sizes with the layout estimates, at every code and every step between adjacent codes. C_M and T are the DC figures of the plan's forms. The settle figure is the settle bench's at its default first sample, 1.7 ns after the charge ends.
+The rules are judged on the schematic's sizes with the layout estimates, at every code and every step between adjacent codes. C_M and T are the DC figures of the plan's forms. The settle figure is the settle bench's at its default first sample, 3.7 ns after the charge ends.
 
 ### Locked corners
 
@@ -182,7 +182,7 @@ The rules are judged on the schematic's sizes with the layout estimates, at ever
 | largest step between adjacent codes | slow | 11.63 fF | <= 10.00 fF | MISSED |
 | C_int,eff at the best code | fast | 4.14 fF | <= 4.50 fF | holds |
 | nc swing of a nominal one over its room | slow | 0.32  | <= 0.50  | holds |
-| settle figure from the first sample to the second, every code | slow | 5.45 dB | >= 30.00 dB | MISSED |
+| settle figure from the first sample to the second, every code | slow | 12.44 dB | >= 30.00 dB | MISSED |
 | VGA tail, follower source and vb leg headroom, every code | slow | 0.13 V | >= 0.15 V | MISSED |
 | VGA pair and cascode margin over saturation, every code | slow | -0.02 V | >= 0.00 V | MISSED |
 
@@ -196,13 +196,13 @@ The rules are judged on the schematic's sizes with the layout estimates, at ever
 | largest step between adjacent codes | slow_cold | 16.89 fF | <= 10.00 fF | MISSED |
 | C_int,eff at the best code | fast_hot | 5.49 fF | <= 4.50 fF | MISSED |
 | nc swing of a nominal one over its room | slow_cold | 3.89  | <= 0.50  | MISSED |
-| settle figure from the first sample to the second, every code | slow_cold | 1.24 dB | >= 30.00 dB | MISSED |
+| settle figure from the first sample to the second, every code | slow_cold | 3.01 dB | >= 30.00 dB | MISSED |
 | VGA tail, follower source and vb leg headroom, every code | slow_cold | 0.00 V | >= 0.15 V | MISSED |
 | VGA pair and cascode margin over saturation, every code | slow_cold | -1.19 V | >= 0.00 V | MISSED |
 
 ## Model against the schematic benches
 
-The model here is at schematic level (no layout estimates). The bench figures are those of `signoff sim signoff/firn.toml cint settle cm loop --schematic --corner CORNER` in sizing/bench_figures.csv, run on schematic/fe_core.spice at blob 232e766f31cb, which is the schematic the model reads here. A1 and A0 come from the cm bench at 25 MHz, the missing part at the first sample from the steps that the settle bench logs, and the supply from the cint bench. The difference is the model's less the bench's, in percent of the bench or in dB.
+The model here is at schematic level (no layout estimates). The bench figures are those of `signoff sim signoff/firn.toml cint settle cm loop --schematic --corner CORNER` in sizing/bench_figures.csv, run on schematic/fe_core.spice at blob 232e766f31cb, which is the schematic the model reads here. A1 and A0 come from the cm bench at 25 MHz, the missing part at the first sample from the steps that the settle bench logs, and the supply from the cint bench. The difference is the model's less the bench's, in percent of the bench, in dB, or for the missing part in percent of the step.
 
 | Figure | Corner | Model | Bench | Difference |
 |---|---|---|---|---|
@@ -214,8 +214,8 @@ The model here is at schematic level (no layout estimates). The bench figures ar
 | largest step between adjacent codes, 25 MHz | typical | 9.6 fF | 8.4 fF | +14 % |
 | T at code 15 (model at DC, bench at its peak) | typical | 0.709 | 0.636 | +12 % |
 | C_int,eff, least over codes | typical | 2.5 fF | 3.2 fF | -23 % |
-| part missing at the first sample, code 15 | typical | 19.6 % | 7.3 % | +169 % |
-| settle figure, least over codes | typical | 14.2 dB | 22.8 dB | -8.6 dB |
+| part missing at the first sample, code 15 | typical | 2.6 % | -0.8 % | +3.4 % of the step |
+| settle figure, least over codes | typical | 31.6 dB | 42.3 dB | -10.7 dB |
 | fe_core supply with rst high | typical | 393.7 uA | 405.8 uA | -3 % |
 | abs(A0) at code 15 | slow | 24.817 | 23.558 | +5 % |
 | A1 at code 1 | slow | 0.184 | 0.145 | +27 % |
@@ -224,9 +224,9 @@ The model here is at schematic level (no layout estimates). The bench figures ar
 | abs(C_M) at code 15, 25 MHz | slow | 150.0 fF | 105.3 fF | +42 % |
 | largest step between adjacent codes, 25 MHz | slow | 10.9 fF | 7.9 fF | +38 % |
 | T at code 15 (model at DC, bench at its peak) | slow | 0.836 | 0.624 | +34 % |
-| C_int,eff, least over codes | slow | 1.4 fF | 3.1 fF | -57 % |
-| part missing at the first sample, code 15 | slow | 56.2 % | 22.6 % | +149 % |
-| settle figure, least over codes | slow | 5.0 dB | 12.9 dB | -7.9 dB |
+| C_int,eff, least over codes | slow | 1.4 fF | 3.2 fF | -57 % |
+| part missing at the first sample, code 15 | slow | 27.3 % | 2.1 % | +25.2 % of the step |
+| settle figure, least over codes | slow | 11.3 dB | 33.6 dB | -22.4 dB |
 | fe_core supply with rst high | slow | 340.6 uA | 323.5 uA | +5 % |
 | abs(A0) at code 15 | fast | 26.492 | 26.001 | +2 % |
 | A1 at code 1 | fast | 0.182 | 0.181 | +1 % |
@@ -236,8 +236,8 @@ The model here is at schematic level (no layout estimates). The bench figures ar
 | largest step between adjacent codes, 25 MHz | fast | 8.2 fF | 7.8 fF | +4 % |
 | T at code 15 (model at DC, bench at its peak) | fast | 0.590 | 0.576 | +2 % |
 | C_int,eff, least over codes | fast | 3.6 fF | 3.9 fF | -7 % |
-| part missing at the first sample, code 15 | fast | 3.2 % | -1.8 % | +279 % |
-| settle figure, least over codes | fast | 29.9 dB | 32.7 dB | -2.8 dB |
+| part missing at the first sample, code 15 | fast | 0.0 % | -0.3 % | +0.3 % of the step |
+| settle figure, least over codes | fast | 66.1 dB | 52.0 dB | +14.1 dB |
 | fe_core supply with rst high | fast | 499.6 uA | 539.2 uA | -7 % |
 
 ### abs(C_M) at 25 MHz per code (fF)
@@ -255,24 +255,24 @@ The model here is at schematic level (no layout estimates). The bench figures ar
 
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical, model | 1.0 | 1.2 | 1.5 | 1.9 | 2.3 | 2.9 | 3.5 | 4.3 | 5.3 | 6.6 | 8.1 | 10.0 | 12.4 | 15.6 | 19.6 |
-| typical, bench | -1.3 | -1.2 | -1.1 | -1.0 | -0.9 | -0.7 | -0.4 | -0.0 | 0.4 | 1.0 | 1.8 | 2.7 | 4.0 | 5.7 | 7.3 |
-| slow, model | 9.6 | 10.6 | 11.8 | 13.0 | 14.5 | 16.3 | 18.2 | 20.6 | 23.3 | 26.5 | 30.3 | 34.9 | 40.6 | 47.6 | 56.2 |
-| slow, bench | 6.0 | 6.4 | 6.9 | 7.4 | 8.0 | 8.7 | 9.5 | 10.4 | 11.4 | 12.6 | 13.9 | 15.4 | 17.4 | 19.8 | 22.6 |
-| fast, model | 0.0 | 0.0 | 0.1 | 0.1 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.7 | 1.0 | 1.3 | 1.8 | 2.4 | 3.2 |
-| fast, bench | -1.4 | -1.5 | -1.6 | -1.7 | -1.8 | -1.9 | -2.0 | -2.1 | -2.2 | -2.3 | -2.3 | -2.3 | -2.2 | -2.0 | -1.8 |
+| typical, model | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.1 | 0.1 | 0.2 | 0.4 | 0.6 | 1.0 | 1.6 | 2.6 |
+| typical, bench | -0.1 | -0.1 | -0.1 | -0.2 | -0.2 | -0.2 | -0.3 | -0.3 | -0.3 | -0.4 | -0.5 | -0.5 | -0.6 | -0.6 | -0.8 |
+| slow, model | 0.5 | 0.6 | 0.8 | 1.0 | 1.3 | 1.6 | 2.1 | 2.8 | 3.7 | 5.0 | 6.8 | 9.3 | 13.1 | 18.8 | 27.3 |
+| slow, bench | -0.1 | -0.1 | -0.1 | -0.1 | -0.1 | -0.1 | -0.0 | 0.0 | 0.1 | 0.2 | 0.3 | 0.5 | 0.8 | 1.3 | 2.1 |
+| fast, model | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| fast, bench | -0.0 | -0.0 | -0.0 | -0.0 | -0.0 | -0.0 | -0.0 | -0.0 | -0.1 | -0.1 | -0.1 | -0.1 | -0.1 | -0.2 | -0.3 |
 
 ## TIA settling and the first sample
 
-The nodal model has in, tia, g1, nc and mid, the pair's sources and drains, both load nodes and every attenuator unit's own nodes, with the switches that open at integration open. The charge is the settle bench's: 200 electrons leave in for 100 ps from 0.2 ns after rst starts to fall. The missing part is taken at the first sample, 1.7 ns after the charge ends, against the step at the second sample, and is negative for an overshoot. The schematic columns are the model without the layout estimates. The slowest pole is real wherever its quality factor reads real, and the next two columns then give the slowest complex pair.
+The nodal model has in, tia, g1, nc and mid, the pair's sources and drains, both load nodes and every attenuator unit's own nodes, with the switches that open at integration open. The charge is the settle bench's: 200 electrons leave in for 100 ps from 0.2 ns after rst starts to fall. The missing part is taken at the first sample, 3.7 ns after the charge ends, against the step at the second sample, and is negative for an overshoot. The schematic columns are the model without the layout estimates. The slowest pole is real wherever its quality factor reads real, and the next two columns then give the slowest complex pair.
 
 | Corner | missing at the first sample, code 15 | settle figure, code 15 (dB) | least settle figure (dB) | schematic missing, code 15 | schematic least settle figure (dB) | slowest pole (1/ns) | its Q | complex pair (1/ns) | its Q | its overshoot | delay for 30 dB at code 15 (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 21.6 % | 13.3 | 13.3 (code 15) | 19.6 % | 14.2 (code 15) | -0.96 | real | -10.06 | 0.62 | 1.3 % | 4.0 |
-| slow | 53.4 % | 5.5 | 5.5 (code 15) | 56.2 % | 5.0 (code 15) | -0.40 | real | -8.38 | 0.62 | 1.3 % | 8.9 |
-| fast | 4.8 % | 26.4 | 26.4 (code 15) | 3.2 % | 29.9 (code 15) | -1.88 | real | -12.68 | 0.61 | 1.1 % | 2.2 |
-| slow_cold | 86.6 % | 1.2 | 1.2 (code 15) | |  | -0.03 | real | -9.10 | 0.61 | 1.1 % | 14.4 |
-| fast_hot | 5.1 % | 25.9 | 25.9 (code 15) | |  | -1.88 | real | -9.82 | 0.61 | 1.1 % | 2.3 |
+| typical | 3.2 % | 30.0 | 30.0 (code 15) | 2.6 % | 31.6 (code 15) | -0.96 | real | -10.06 | 0.62 | 1.3 % | 4.0 |
+| slow | 23.9 % | 12.4 | 12.4 (code 15) | 27.3 % | 11.3 (code 15) | -0.40 | real | -8.38 | 0.62 | 1.3 % | 8.9 |
+| fast | 0.1 % | 59.0 | 59.0 (code 15) | 0.0 % | 66.1 (code 15) | -1.88 | real | -12.68 | 0.61 | 1.1 % | 2.2 |
+| slow_cold | 70.7 % | 3.0 | 3.0 (code 15) | |  | -0.03 | real | -9.10 | 0.61 | 1.1 % | 14.4 |
+| fast_hot | 0.1 % | 58.5 | 58.5 (code 15) | |  | -1.88 | real | -9.82 | 0.61 | 1.1 % | 2.3 |
 
 ## Reset
 
@@ -290,14 +290,14 @@ Channel charge at the fast corner, released half to each side when reset opens: 
 
 ## Noise
 
-Equation (4) with the CDS weighting over a 13 ns window and the bandwidth of the slowest pole, at code 15. Only the inverter is counted; the other entries of the budget are carried as budgeted.
+Equation (4) with the CDS weighting over a 11 ns window and the bandwidth of the slowest pole, at code 15. Only the inverter is counted; the other entries of the budget are carried as budgeted.
 
 | Corner | Gamma | C noise (fF) | thermal (e) | flicker (e) | with the rest of the budget (e) |
 |---|---|---|---|---|---|
 | typical | 1.11 | -73.3 | 36 | 13 | 55 |
-| slow | 1.10 | -90.5 | 42 | 15 | 60 |
+| slow | 1.10 | -90.5 | 42 | 14 | 60 |
 | fast | 1.12 | -53.8 | 24 | 10 | 48 |
-| slow_cold | 1.07 | -170.7 | 12 | 6 | 42 |
+| slow_cold | 1.07 | -170.7 | 11 | 5 | 42 |
 | fast_hot | 1.13 | -12.3 | 9 | 3 | 41 |
 
 Budget: TIA thermal 70, TIA flicker 30, VGA 20, bias lines 15, reset 10, post-amplifier and later 30, 86 in quadrature.
@@ -343,7 +343,7 @@ The inverter current follows the corner. Every other block is fed from the 10 uA
 - Per-um device figures come from devices of two 1 um fingers in the tables, with the body on the source. Drawn devices with other finger widths differ by a few percent in gm. The PMOS body effect is a square-root law fitted to ngspice at typical and used at every corner. The saturated sweep holds V_DS at half of vdd, so the pair's and cascodes' g_ds are read there, although they sit at about 0.3 V.
 - The tables hold no 1 um device, no n-well and no rppd or MIM parasitic. The rppd, MIM, well and divider figures are the constants named in sizing/front_end.py, taken at typical except for the MIM area and the rppd resistance. The divider's terminal shunts on nc and in are those of the default cap_divider (c2_units 10), because doc/primitives.md gives none for two C2 units. The layout estimates put 1 fF of fringe on every MIM and wiring on g1, each pair source, nl1 and nc (3, 1, 2 and 3 fF) until fe_core is drawn.
 - The attenuator switches' on resistance is read at the top of the tables' V_GS sweep where vdd lies above it (slow and fast), and an open switch's strips at the sweep's least V_GS, 0.2 V.
-- vb, g2, pbt and pb are AC ground in the nodal model, and the DC loop is taken to balance the pair exactly and is cut during integration. The model has no path that lets nc drift back after its step. The settle bench's step falls back slowly after its peak, so its first sample reads as an overshoot against the step at the second, of up to 1.3 % at typical and 2.3 % at fast.
+- vb, g2, pbt and pb are AC ground in the nodal model, and the DC loop is taken to balance the pair exactly and is cut during integration. The model has no path that lets nc drift back after its step. The settle bench's step falls back slowly after its peak, so its first sample reads as an overshoot against the step at the second, of up to 0.8 % at typical, 0.1 % at slow and 0.3 % at fast.
 - The small-signal figures assume that every device of the VGA is saturated. At slow the headroom table gives the follower's source 0.126 V and the pair and cascodes 0.006 and -0.021 V over their saturation voltage, and there the model reads A1 at code 15 +28 % from the cm bench.
 - The reset model takes the inverter small-signal, although tia starts hundreds of millivolts from its operating point. The recovery bench, not this model, measures the recovery row.
 - The noise counts the inverter only. Where the negative capacitance over-compensates the input capacitance, the capacitance of equation (4) is negative and the estimate is small there. The VGA, bias lines, reset and later stages are carried at their budgets.
