@@ -1,6 +1,6 @@
 # Hand sizing report
 
-Written by sizing/firn_sizing.py from the tables in sizing/tables and the sizes of schematic/fe_core.spice, at commit 09ab7ba with uncommitted changes in sizing/.
+Written by sizing/firn_sizing.py from the tables in sizing/tables and the sizes of schematic/fe_core.spice, at commit d31d299.
 The tables come from ngspice sweeps of the kit's devices. Every model figure here is computed from them with the equations and nodal models of the sizing code, not from a circuit simulation. The figures of the schematic benches come from sizing/bench_figures.csv, written by sizing/bench_figures.tcl. Crossing corners are printed, not held to the rules.
 
 ## Sizes
