@@ -54,9 +54,9 @@ Every tool the statement of work names is served on this machine, so no substitu
 | doc | design notes, design_review.rst and the datasheet |
 | tests | test code, cases written here (cases), files from elsewhere (fixtures) and planted faults (faults) |
 
-The hand sizing lives in sizing/. `make tables` sweeps the kit's devices with ngspice into sizing/tables, and `make sizing` runs sizing/firn_sizing.py on them and writes sizing/report.md. Both outputs are committed, and `make test` checks that the typical table and the report are reproduced. sizing/crosscheck.py runs the typical front end of the report in ngspice and compares C_int,eff, the settling time constant and |A0| within 20 %, and `make test` runs it too.
+The hand sizing lives in sizing/. `make tables` sweeps the kit's devices with ngspice into sizing/tables, and `make sizing` runs sizing/firn_sizing.py on them and on the sizes of schematic/fe_core.spice and writes sizing/report.md. The report also sets the model beside the schematic benches, whose figures `tclsh sizing/bench_figures.tcl` collects into sizing/bench_figures.csv (cint, settle, cm and loop at the three locked corners, about 10 minutes on two cores). All three outputs are committed, and `make test` checks that the typical table and the report are reproduced. sizing/crosscheck.py runs the typical front end of the report in ngspice and compares C_int,eff, the part of the step missing at `nc` at the first sample and |A0| within 20 %, and `make test` runs it too.
 
-The hand sizing models the fe_core schematic. Its gain-code units are sized at transistor level by `build/venv/bin/python sizing/attenuator.py LOWEST --apply`, which fits the 15 units on g1 of schematic/fe_core.spice for equal C_M steps at typical from LOWEST fF of input-capacitance change at code 1 up to what Cc gives at code 15, and `sizing/attenuator.py --corner CORNER` prints the change per code at a corner. `tclsh sizing/attempts.tcl` reruns the settling attempts that doc/fe_core.md records.
+The gain-code units of fe_core are sized at transistor level by `build/venv/bin/python sizing/attenuator.py LOWEST --apply`, which fits the 15 units on g1 of schematic/fe_core.spice for equal C_M steps at typical from LOWEST fF of input-capacitance change at code 1 up to what Cc gives at code 15, and `sizing/attenuator.py --corner CORNER` prints the change per code at a corner. `tclsh sizing/attempts.tcl` still calls the former sizing/segments.py and patches the schematic as it was before the attenuator, so it does not run on this tree.
 
 The fe_core benches are signoff decks declared in signoff/firn.toml: benches/cint.sp (C_int,eff at every code) and benches/settle.sp (the largest part of a charge step still missing at `nc` from the first sample to the second), each with a Tcl script that turns the samples in run.log into figures. `signoff sim signoff/firn.toml cint settle --schematic --corner CORNER` runs them on the schematic. benches/cint_hand.tcl is the hand check of equation (2) that tests/test_benches.py runs.
 
