@@ -10,6 +10,7 @@ set attempts {
     a5 - a5.patch {attenuator 23}
     a6 - a6.patch {attenuator 23}
     a7 - {} {attenuator 23}
+    a8 - a8.patch {attenuator 23}
 }
 set corners {typical slow fast}
 set codes {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}

@@ -32,7 +32,7 @@ def devices(text):
     return {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
 
 
-@pytest.mark.parametrize("name", ["a5.patch", "a6.patch"])
+@pytest.mark.parametrize("name", ["a5.patch", "a6.patch", "a8.patch"])
 def test_patch_gives_units_that_attenuator_reads(name, tmp_path):
     assert len(attenuator.read_units(patched(name, tmp_path))) == 15
 
@@ -53,6 +53,13 @@ def test_attempt6_changes_only_bias_tails_and_loop(tmp_path):
     changed = {name for name in attempt5 if attempt5[name] != attempt6[name]}
     assert set(attempt5) == set(attempt6)
     assert changed == {"XCH", "XTAIL1", "XTAIL2", "XBN", "XBP", "XOTT", "XVBN", "XVBR", "XVBP", "XVBC"}
+
+
+def test_attempt8_changes_only_the_tails_diode_feed(tmp_path):
+    attempt7, attempt8 = devices((ROOT / "schematic" / "fe_core.spice").read_text()), devices(patched("a8.patch", tmp_path))
+    changed = {name for name in attempt7 if attempt7[name] != attempt8[name]}
+    assert set(attempt7) == set(attempt8)
+    assert changed == {"XTAIL1", "XBN2", "XEN1"}
 
 
 # FIGURES

@@ -56,11 +56,11 @@ Every tool the statement of work names is served on this machine, so no substitu
 
 The hand sizing lives in sizing/. `make tables` sweeps the kit's devices with ngspice into sizing/tables, and `make sizing` runs sizing/firn_sizing.py on them and on the sizes of schematic/fe_core.spice and writes sizing/report.md. The report also sets the model beside the schematic benches, whose figures `tclsh sizing/bench_figures.tcl` collects into sizing/bench_figures.csv (cint, settle, cm and loop at the three locked corners, about 10 minutes on two cores). All three outputs are committed, and `make test` checks that the typical table and the report are reproduced. sizing/crosscheck.py runs the typical front end of the report in ngspice and compares C_int,eff, the part of the step missing at `nc` at the first sample and |A0| within 20 %, and `make test` runs it too.
 
-The gain-code units of fe_core are sized at transistor level by `build/venv/bin/python sizing/attenuator.py LOWEST --apply`, which fits the 15 units on g1 of schematic/fe_core.spice for equal C_M steps at typical from LOWEST fF of input-capacitance change at code 1 up to what Cc gives at code 15, and `sizing/attenuator.py --corner CORNER` prints the change per code at a corner. `tclsh sizing/attempts.tcl` still calls the former sizing/segments.py and patches the schematic as it was before the attenuator, so it does not run on this tree.
+The gain-code units of fe_core are sized at transistor level by `build/venv/bin/python sizing/attenuator.py LOWEST --apply`, which fits the 15 units on g1 of schematic/fe_core.spice for equal C_M steps at typical from LOWEST fF of input-capacitance change at code 1 up to what Cc gives at code 15, and `sizing/attenuator.py --corner CORNER` prints the change per code at a corner. `tclsh sizing/attempts.tcl [NAME ...]` reruns the settling attempts that doc/fe_core.md records, each in a copy of its base tree (commit e50b2d0 for attempts 1 to 4, the working tree for the later ones) with its patch.
 
 The fe_core benches are signoff decks declared in signoff/firn.toml: benches/cint.sp (C_int,eff at every code) and benches/settle.sp (the largest part of a charge step still missing at `nc` from the first sample to the second), each with a Tcl script that turns the samples in run.log into figures. `signoff sim signoff/firn.toml cint settle --schematic --corner CORNER` runs them on the schematic. benches/cint_hand.tcl is the hand check of equation (2) that tests/test_benches.py runs.
 
-benches/recovery.sp (an overload bit then a dark bit, against two dark bits, at every code) is a signoff deck too, with benches/recovery.tcl. cm and loop are command benches (benches/cm.tcl, benches/loop.tcl): benches/small_signal.tcl copies signoff's netlist, puts a large inductor across the channel of every switch that is open during integration, and for loop splits `nc` at the C1 terminal. `signoff sim signoff/firn.toml cm loop recovery --schematic --corner CORNER` runs the three; tests/test_substitution.py, tests/test_cm_loop.py and tests/test_recovery.py test them.
+benches/recovery.sp (an overload bit then a dark bit, against two dark bits, at every code) is a signoff deck too, with benches/recovery.tcl. cm and loop are command benches (benches/cm.tcl, benches/loop.tcl): benches/small_signal.tcl copies signoff's netlist, puts a large inductor across the channel of every switch that is open during integration, and for loop splits `nc` at the C1 terminal. `signoff sim signoff/firn.toml cm loop recovery --schematic --corner CORNER` runs the three; tests/test_substitution.py, tests/test_cm_loop.py and tests/test_recovery.py test them. benches/vga.tcl, another command bench on the same substitution, reads the pair's and the VGA's gain against frequency at every code, the TIA's pole and the time constants of the bias nodes; no spec row reads it, so it runs as `signoff sim signoff/firn.toml vga --schematic --corner CORNER --at cpd=33f`, and tests/test_vga.py tests it.
 
 A primitive is drawn by `firn::CELL name value ...`, and `make` builds its default instance into build/gds/CELL.gds. A Magic error, a Tcl error or a missing output fails the target. Overrides for a single run go in `FIRN_PARAMS`, for example `FIRN_PARAMS="wn 4 wp 8"`.
 

@@ -80,9 +80,33 @@ The loop's step response goes as follows. A charge on `in` first divides onto C_
 
 The inverter is not enlarged. C_int,eff is C_total (1 - T) / |A0|, so a larger inverter, with its larger Miller capacitance, needs a larger abs(C_M) at code 15 to keep C_int,eff at fast under the 5 fF row. The step rule then caps abs(C_M) at code 15 near 16 + 14 x 10 = 156 fF, and the MIM corner makes slow the weakest corner for abs(C_M), which pins C_int,eff at slow near 3.2 fF whatever the inverter. At that C_int,eff, the slow corner needs 4 ticks.
 
-We made three more attempts on the schematic of attempt 3, each a change of the one before. `tclsh sizing/attempts.tcl` applies each attempt to a copy of the project, fits the units with sizing/attenuator.py where the attempt has them, and runs the cint, settle, cm and loop benches through signoff at the three locked corners.
+`tclsh sizing/attempts.tcl [NAME ...]` rebuilds each attempt in a copy of the project, from its base tree and patch, fits the units (or the segments) where the attempt has them, and runs the cint, settle, cm and loop benches through signoff at the three locked corners. Attempts 1 to 4 were made on the segmented schematic and run with the benches of that tree (commit e50b2d0), whose settle figure was the part missing at the first sample, at a 2 ns clamp_delay, with a one-pole tau_ns beside it:
 
-ATTEMPTS_TABLE
+| Attempt | Change | tau_ns at code 15 (typical, slow, fast) | C_int,eff, least (typical, slow, fast) | supply at typical (uA) | Result |
+|---|---|---|---|---|---|
+| 1 | start: `nc` on the VGA's load node, 20 kOhm loads at 15 uA per side, 8 um pair | 2.43, 1.82, 33.1 | 3.72, no figure, 5.01 | 199.5 | slow at code 15, C_int,eff over 5 fF at fast, `tia` falls at code 1 at slow |
+| 2 | PMOS follower drives `nc` (the nc driver of review finding C1) | 354, 0.56, no figure | 4.76, no figure, 4.81 | 197.7 | at typical nearly the whole step is still missing at the first sample, and at fast the first sample overshoots by more than the step; `tia` falls at code 1 at slow |
+| 3 | loads halved to 10 kOhm at 30 uA, 16 um pair (segment and load values) | 0.789, 0.932, 0.987 | 3.34, 2.80, 4.15 | 237.6 | every row met; low codes overshoot and ring |
+| 4 | gain set by switched load segments with a fixed 0.8 kOhm degeneration, flat in frequency at every code (T at the top code) | 2.22, 3.86, 1.31 | 2.83, 2.45, 3.67 | 237.6 | no overshoot at any code, but every code settles slowly |
+
+Attempts 5 to 8 start again from attempt 3, each a change of the one before (attempt 8 a change of 7), with the units fitted for 23 fF at code 1 at typical and the present benches at their 4 ns default clamp_delay. The runs are `tclsh sizing/attempts.tcl a5 a6 a7 a8` on 2026-12-21:
+
+| Attempt | Change | settle_db, least (typical, slow, fast) | C_int,eff, least (fF) | loop_gain_max | abs(C_M) at code 1 and 15 (fF, weakest corner) | steps (fF) | supply at typical (uA) |
+|---|---|---|---|---|---|---|---|
+| 5 | the capacitive gain code at g1 and one fixed 200 Ohm degeneration in place of the segments | 21.8, 14.0, 28.7 | 3.22, 2.84, 4.00 | 0.639, 0.694, 0.559 | 7.7 to 11.7, 117.8 (fast) | 7.2 to 9.0 | 237.6 |
+| 6 | Cg2 to vss, pb at 30 uA, 0.25 um tail devices, vb from a 40 uA replica | 34.8, 19.1, 64.1 | 3.38, 2.97, 4.17 | 0.614, 0.663, 0.537 | 7.7 to 11.6, 112.6 (fast) | 6.8 to 8.6 | 284.1 |
+| 7 | 12 um pair and cascodes at 60 uA, 5 kOhm loads, 90 uA follower, 0.5/1 um reset and restore switches, Cc one 5.1 um MIM | 42.3, 33.7, 52.0 | 3.19, 3.16, 3.87 | 0.636, 0.624, 0.575 | 6.1 to 11.9, 105.3 (slow) | 6.6 to 8.4 | 405.8 |
+| 8 | attempt 7 with pbt fed 30 uA | ATTEMPT8 |
+
+Every least settle_db falls at code 15, except attempt 6 at fast (code 12). At slow the settle_db of attempts 5, 6 and 7 by code is:
+
+| Code | 1 | 3 | 5 | 7 | 9 | 11 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|
+| attempt 5 | 33.4 | 31.7 | 29.7 | 27.3 | 24.5 | 21.5 | 17.9 | 16.0 | 14.0 |
+| attempt 6 | 59.1 | 52.4 | 46.1 | 40.3 | 34.8 | 29.7 | 24.3 | 21.7 | 19.1 |
+| attempt 7 | 60.7 | 58.5 | 56.8 | 55.5 | 54.4 | 50.3 | 41.6 | 37.5 | 33.7 |
+
+Attempt 5 removes the ring: every code now lags and no code overshoots, but the top codes are slow. Attempt 6 takes the slow terms of the bias nodes out and gains 5 to 26 dB at slow. Attempt 7 raises the VGA's pole and lightens `tia`, and is the first to give 30 dB at every code and corner. Attempt 7 refits the units, which moves them by at most 0.02 um from the schematic's, so its figures differ from the table above in the last digit at most.
 
 Attempt 7 is the schematic. The default clamp_delay is the least count of 1 ns ticks that gives 30 dB at every code at slow on it. `signoff sim signoff/firn.toml settle --schematic --corner slow --at clamp_delay=3n,4n,5n` gives:
 
