@@ -9,6 +9,14 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
+TYPICAL_HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
+.lib {MODELS}/cornerRES.lib res_typ
+.lib {MODELS}/cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2
+.param cpd=33f
+"""
 
 
 def draw(cell, params, workdir):

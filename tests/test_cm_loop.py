@@ -5,19 +5,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from conftest import ROOT, assert_refused, figures
+from conftest import ROOT, TYPICAL_HEADER, assert_refused, figures
 
 CASES = ROOT / "tests" / "cases"
 CONFIG = "signoff/firn.toml"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
-TYPICAL_HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
-.lib {MODELS}/cornerRES.lib res_typ
-.lib {MODELS}/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
-.param cpd=33f
-"""
 SENSITIVITY_MAX = 0.01
 HAND_TOLERANCE = 0.15
 EQUATION_5_TOLERANCE = 0.05

@@ -7,22 +7,13 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, assert_refused, figures
+from conftest import ROOT, TYPICAL_HEADER, assert_refused, figures
 
 sys.path.insert(0, str(ROOT / "sizing"))
 import attenuator  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CONFIG = "signoff/firn.toml"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
-TYPICAL_HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
-.lib {MODELS}/cornerRES.lib res_typ
-.lib {MODELS}/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
-.param cpd=33f
-"""
 SENSITIVITY_MAX = 0.01
 PEAKING_MAX_DB = 1.0
 POLE_RATIO_MIN = 3.0
