@@ -96,7 +96,7 @@ Attempts 5 to 8 start again from attempt 3, each a change of the one before (att
 | 5 | the capacitive gain code at g1 and one fixed 200 Ohm degeneration in place of the segments | 21.8, 14.0, 28.7 | 3.22, 2.84, 4.00 | 0.639, 0.694, 0.559 | 7.7 to 11.7, 117.8 (fast) | 7.2 to 9.0 | 237.6 |
 | 6 | Cg2 to vss, pb at 30 uA, 0.25 um tail devices, vb from a 40 uA replica | 34.8, 19.1, 64.1 | 3.38, 2.97, 4.17 | 0.614, 0.663, 0.537 | 7.7 to 11.6, 112.6 (fast) | 6.8 to 8.6 | 284.1 |
 | 7 | 12 um pair and cascodes at 60 uA, 5 kOhm loads, 90 uA follower, 0.5/1 um reset and restore switches, Cc one 5.1 um MIM | 42.3, 33.7, 52.0 | 3.19, 3.16, 3.87 | 0.636, 0.624, 0.575 | 6.1 to 11.9, 105.3 (slow) | 6.6 to 8.4 | 405.8 |
-| 8 | attempt 7 with pbt fed 30 uA | ATTEMPT8 |
+| 8 | attempt 7 with pbt fed 30 uA (its time constant 0.32 ns at slow) | 44.6, 27.3, 73.1 | 3.14, 3.16, 3.80 | 0.635, 0.625, 0.572 | 5.9 to 12.0, 105.3 (slow) | 6.6 to 8.5 | 430.2 |
 
 Every least settle_db falls at code 15, except attempt 6 at fast (code 12). At slow the settle_db of attempts 5, 6 and 7 by code is:
 
@@ -106,7 +106,7 @@ Every least settle_db falls at code 15, except attempt 6 at fast (code 12). At s
 | attempt 6 | 59.1 | 52.4 | 46.1 | 40.3 | 34.8 | 29.7 | 24.3 | 21.7 | 19.1 |
 | attempt 7 | 60.7 | 58.5 | 56.8 | 55.5 | 54.4 | 50.3 | 41.6 | 37.5 | 33.7 |
 
-Attempt 5 removes the ring: every code now lags and no code overshoots, but the top codes are slow. Attempt 6 takes the slow terms of the bias nodes out and gains 5 to 26 dB at slow. Attempt 7 raises the VGA's pole and lightens `tia`, and is the first to give 30 dB at every code and corner. Attempt 7 refits the units, which moves them by at most 0.02 um from the schematic's, so its figures differ from the table above in the last digit at most.
+Attempt 5 removes the ring: every code now lags and no code overshoots, but the top codes are slow. Attempt 6 takes the slow terms of the bias nodes out and gains 5 to 26 dB at slow. Attempt 7 raises the VGA's pole and lightens `tia`, and is the first to give 30 dB at every code and corner. Attempt 8 meets the bias-recovery rule for pbt but misses 30 dB at slow, code 15, so the schematic keeps attempt 7's pbt (miss:bias_pbt_recovery). Attempts 7 and 8 refit the units, which moves them by at most 0.02 um from the schematic's, so attempt 7's figures differ from the schematic's in the last digit at most.
 
 Attempt 7 is the schematic. The default clamp_delay is the least count of 1 ns ticks that gives 30 dB at every code at slow on it. `signoff sim signoff/firn.toml settle --schematic --corner slow --at clamp_delay=3n,4n,5n` gives:
 
@@ -132,6 +132,6 @@ The pair does not peak by more than 0.61 dB at any code or corner, so the plan's
 Two of the plan's rules are missed on the schematic and listed on signoff/pending:
 
 - The VGA's pole is less than three times the TIA's at the low codes at typical and fast (miss:vga_pole_ratio). At those codes the positive feedback is weak, so the TIA's own pole rises (858 MHz at code 1 at fast), while the VGA's pole stays near 1.5 GHz. At code 15, where the settling is slowest, the ratio is 4.2 to 8.5, and every code settles to 42 dB or more at typical and fast.
-- pbt recovers with 0.55 to 0.72 ns against the 0.434 ns that brings a kick below 10 % within 1 ns (miss:bias_pbt_recovery). vb and pb meet it. A stiffer pbt was tried in the exploration that led to attempt 7, with the diode fed three times the current: the pair's rise near 400 MHz went with it and the settling at slow, code 15, got worse, because pbt's kick adds to the VGA's gain while `nc` settles. That run's deck was not kept, so its figure is not given here.
+- pbt recovers with 0.55 to 0.72 ns against the 0.434 ns that brings a kick below 10 % within 1 ns (miss:bias_pbt_recovery). vb and pb meet it. Attempt 8 feeds pbt three times the current, which brings its time constant to 0.32 ns at slow (a vga run at slow on that attempt's schematic): the pair's rise near 400 MHz goes with it, and settle_db at slow falls from 33.7 to 27.3 dB, because pbt's kick adds to the VGA's gain while `nc` settles.
 
 The attenuator's hand check (tests/test_vga.py, slow, at typical) compares the gain from `tia` to the load node at codes 1, 8 and 15 with Cc / (Cc + C_g1 + the units on g1) times H, with Cc and the units from the schematic's MIM sizes and C_g1 measured on a copy of the core without Cc and the units. The three agree within 0.04 %. Leaving out the off switches' capacitance would read 17.5 % low at code 15.
