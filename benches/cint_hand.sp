@@ -10,6 +10,10 @@ FIRN cint hand check: A0, A1 and the input capacitance of fe_core by .ac at 25 M
 * fe_core with inductors across its open switches, and its divider with the mid switch
 .include cells.spice
 
+* 1 TOhm from every node to ground, as in the small-signal benches: without it the operating
+* point at code 0 fails gmin stepping and lands with in and tia at the rails.
+.option rshunt=1e12
+
 * SUPPLY, BIAS AND PHASES
 * rst stays low as during integration; the inductors hold the reset bias.
 Vdd vdd 0 {vdd}

@@ -101,7 +101,7 @@ if {[catch {exec ngspice -b deck.sp >& ngspice.out < /dev/null}]} {
 }
 set output [read_text ngspice.out "ngspice output"]
 foreach line [split $output \n] {
-    if {[regexp -nocase {error|singular|too small|not found|cannot|could not|no such} $line]} {
+    if {[regexp -nocase {error|singular|too small|not found|cannot|could not|no such|failed} $line]} {
         fail "ngspice reported '[printable [string trim $line]]'; see [file join $rundir ngspice.out]"
     }
 }

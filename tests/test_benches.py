@@ -203,6 +203,25 @@ def test_hand_check_refuses_mid_switch_twice(tmp_path):
     assert not (tmp_path / "run").exists()
 
 
+def test_hand_check_refuses_an_operating_point_that_gmin_stepping_did_not_find(tmp_path):
+    # the figures are those of a good run; the warning alone must stop the check
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    stand_in = bin_dir / "ngspice"
+    stand_in.write_text("#!/bin/sh\n"
+                        "echo 'Warning: Dynamic gmin stepping failed'\n"
+                        "echo 'hand: code 0 c_in_ff 213.768 a0 24.969 172.776 a1 2.88687E-05 -82.798'\n"
+                        "echo 'hand: code 15 c_in_ff 79.4731 a0 25.101 175.809 a1 0.980464 178.915'\n"
+                        "echo 'hand: divider c1_ff 18.048 c_mid_ff 58.843'\n")
+    stand_in.chmod(0o755)
+    environment = dict(os.environ, PATH=f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    result = subprocess.run(["tclsh", str(ROOT / "benches" / "cint_hand.tcl"), str(tmp_path / "run")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert "gmin stepping failed" in result.stderr
+    assert "c_int_eff_hand_ff" not in result.stdout
+
+
 def test_hand_check_refuses_mid_switch_off_the_divider_nets(tmp_path):
     schematic = edited_schematic(tmp_path, "XMID", lambda line: line.replace(" rst ", " pb ", 1))
     result = run_hand(tmp_path / "run", schematic)
