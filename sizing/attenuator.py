@@ -214,14 +214,19 @@ echo "attenuator: c_in_ff $&c_in_ff"
 """
 
 
-def input_capacitance(folder, fe_core, code, corner):
-    run = folder / f"code{code}"
+def ngspice(run, text, timeout=None):
+    """Runs ngspice on TEXT in a new run folder with the kit's compiled models and one thread."""
     run.mkdir()
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
         f"osdi '{kit() / 'osdi' / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")))
-    (run / "deck.sp").write_text(deck(fe_core, code, corner))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
+    (run / "deck.sp").write_text(text)
+    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=timeout)
+
+
+def input_capacitance(folder, fe_core, code, corner):
+    run = folder / f"code{code}"
+    result = ngspice(run, deck(fe_core, code, corner))
     found = re.findall(r"^attenuator: c_in_ff (\S+)$", result.stdout, re.M)
     if result.returncode != 0 or len(found) != 1:
         raise AttenuatorError(f"ngspice failed at code {code} (see {run})")

@@ -316,13 +316,7 @@ def hand_deck(cells, units, code):
 
 
 def measure_code(folder, cells, units, code):
-    run = folder / f"code{code}"
-    run.mkdir()
-    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi '{attenuator.kit() / 'osdi' / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")))
-    (run / "deck.sp").write_text(hand_deck(cells, units, code))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, timeout=600)
+    result = attenuator.ngspice(folder / f"code{code}", hand_deck(cells, units, code), timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not re.search(r"error|aborted|failed", result.stdout + result.stderr, re.I), result.stdout
     main = re.findall(r"^hand: gain (\S+) pair (\S+) c_g1 (\S+)$", result.stdout, re.M)
