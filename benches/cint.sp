@@ -6,6 +6,12 @@ FIRN cint: effective integration capacitance of fe_core at every gain code, lit 
 .param t_width=100p
 .param code=15
 
+* OPERATING POINT
+* 1 TOhm from every node to ground, as in the small-signal benches. A gain-code unit whose
+* switch is off, and both nodes of a split unit, reach vss only through junction leakage,
+* and at typical and fast the operating point otherwise fails gmin and source stepping.
+.option rshunt=1e12
+
 * TIME STEP
 * The step stays at the 10 ps pulse edge: at 20 ps ngspice passed over the pulse's corners
 * and lost 6 % of the charge. The linearized samples sit on this grid.

@@ -6,6 +6,12 @@ FIRN recovery: an overload bit then a dark bit against two dark bits, tia after 
 .param t_reset={0.2*tbit}
 .param code=15
 
+* OPERATING POINT
+* 1 TOhm from every node to ground, as in the small-signal benches. A gain-code unit whose
+* switch is off, and both nodes of a split unit, reach vss only through junction leakage,
+* and at typical and fast the operating point otherwise fails gmin and source stepping.
+.option rshunt=1e12
+
 * TIME STEP
 .param t_step=10p
 .param t_max=100p

@@ -307,8 +307,8 @@ def test_cint_halved_charge_moves_figures_little(cint_runs):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="miss:settle_probe_charge: at typical settle_db reads 42.33 dB with 200 "
-                   "electrons and 42.05 dB with 100, 3.2 % in amplitude against 2 %; the same with reltol 1e-4")
+@pytest.mark.xfail(strict=True, reason="miss:settle_probe_charge: at typical settle_db reads 42.31 dB with 200 "
+                   "electrons and 42.03 dB with 100, 3.3 % in amplitude against 2 %; the same with reltol 1e-4")
 def test_settle_halved_charge_moves_figures_little(settle_runs):
     folder, runs = settle_runs
     assert_small_moves("settle", folder, runs, ["settle_db", "settle_code"])
