@@ -1,6 +1,6 @@
 # Hand sizing report
 
-Written by sizing/firn_sizing.py from the tables in sizing/tables and the sizes of schematic/fe_core.spice, at commit d31d299.
+Written by sizing/firn_sizing.py from the tables in sizing/tables and the sizes of schematic/fe_core.spice, at commit d9061a3.
 The tables come from ngspice sweeps of the kit's devices. Every model figure here is computed from them with the equations and nodal models of the sizing code, not from a circuit simulation. The figures of the schematic benches come from sizing/bench_figures.csv, written by sizing/bench_figures.tcl. Crossing corners are printed, not held to the rules.
 
 ## Sizes
@@ -237,7 +237,7 @@ The model here is at schematic level (no layout estimates). The bench figures ar
 | T at code 15 (model at DC, bench at its peak) | fast | 0.590 | 0.576 | +2 % |
 | C_int,eff, least over codes | fast | 3.6 fF | 3.9 fF | -7 % |
 | part missing at the first sample, code 15 | fast | 0.0 % | -0.3 % | +0.3 % of the step |
-| settle figure, least over codes | fast | 66.1 dB | 52.0 dB | +14.1 dB |
+| settle figure, least over codes | fast | 66.1 dB | 51.9 dB | +14.2 dB |
 | fe_core supply with rst high | fast | 499.6 uA | 539.2 uA | -7 % |
 
 ### abs(C_M) at 25 MHz per code (fF)
@@ -256,9 +256,9 @@ The model here is at schematic level (no layout estimates). The bench figures ar
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typical, model | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.1 | 0.1 | 0.2 | 0.4 | 0.6 | 1.0 | 1.6 | 2.6 |
-| typical, bench | -0.1 | -0.1 | -0.1 | -0.2 | -0.2 | -0.2 | -0.3 | -0.3 | -0.3 | -0.4 | -0.5 | -0.5 | -0.6 | -0.6 | -0.8 |
+| typical, bench | -0.1 | -0.1 | -0.1 | -0.2 | -0.2 | -0.2 | -0.3 | -0.3 | -0.4 | -0.4 | -0.5 | -0.6 | -0.7 | -0.7 | -0.8 |
 | slow, model | 0.5 | 0.6 | 0.8 | 1.0 | 1.3 | 1.6 | 2.1 | 2.8 | 3.7 | 5.0 | 6.8 | 9.3 | 13.1 | 18.8 | 27.3 |
-| slow, bench | -0.1 | -0.1 | -0.1 | -0.1 | -0.1 | -0.1 | -0.0 | 0.0 | 0.1 | 0.2 | 0.3 | 0.5 | 0.8 | 1.3 | 2.1 |
+| slow, bench | -0.1 | -0.1 | -0.1 | -0.1 | -0.1 | -0.1 | -0.0 | 0.0 | 0.1 | 0.2 | 0.3 | 0.5 | 0.9 | 1.4 | 2.1 |
 | fast, model | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | fast, bench | -0.0 | -0.0 | -0.0 | -0.0 | -0.0 | -0.0 | -0.0 | -0.0 | -0.1 | -0.1 | -0.1 | -0.1 | -0.1 | -0.2 | -0.3 |
 
