@@ -572,8 +572,9 @@ changes, and D4 with the planted faults.
        at 2.41 ns fF at slow, code 15.
      - high
      - The VGA's own pole is raised well above the TIA's (60 uA tails, 5
-       kOhm loads, a 90 uA follower), the bias nodes no longer load the
-       step, and the TIA's reset switch is halved. The inverter stays at
+       kOhm loads, a 90 uA follower), pb and the held gate no longer slow
+       the step (pbt still does, miss:bias_pbt_recovery), and the TIA's
+       reset switch is halved. The inverter stays at
        4/8 um, because C_int,eff at fast and abs(C_M) at slow bind before
        its current does. The default clamp_delay is 4 ticks, the least
        that gives 30 dB at every code at slow, which keeps 825 of the 1,200
@@ -609,6 +610,6 @@ changes, and D4 with the planted faults.
        ns at typical), and carried 29 electrons after CDS at typical.
      - medium
      - Cg2 is tied to vss in this schematic, and vb's own time constant is
-       now 0.23 to 0.28 ns. The preset of g2 and the noise bench's bias
+       now 0.24 to 0.30 ns (vga bench at the three locked corners). The preset of g2 and the noise bench's bias
        term come with the next changes.
      - ``plan:bench:noise``, ``plan:case:code_load``
