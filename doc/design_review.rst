@@ -91,8 +91,9 @@ the divider shunt ``C_sh = C1 (C1 + C2) / (2 C1 + C2)``.
        locked corner on the schematic, through signoff's loop_gain, c_m_low
        and c_m_high rows (doc/fe_core.md), the loop against
        C_eq abs(A0) A1 / C_total at typical in tests/test_cm_loop.py, and the
-       window in the hand sizing report. Still open: the crossings study.
-       ``plan:study:crossings``
+       window in the hand sizing report. At the crossings, loop_gain and
+       c_m_low fail on the schematic.
+       ``miss:fe_core_crossings``
    * - R4
      - A nominal one overdrives ``nc`` and the post-amplifier. The swing at
        ``nc`` is ``q T / (C_eq (1 - T))`` per electron, 0.4 to 0.8 mV at the
@@ -185,9 +186,9 @@ the divider shunt ``C_sh = C1 (C1 + C2) / (2 C1 + C2)``.
        every locked corner on the schematic, through signoff's recovery and
        pedestal rows, and its tests in tests/test_recovery.py. The 1 ns reset
        case against the sizing's reset model misses
-       (``miss:recovery_reset_model``). Still open: ss, -40 C, 1.08 V in the
-       crossings study.
-       ``plan:study:crossings``
+       (``miss:recovery_reset_model``). At ss, -40 C, 1.08 V recovery fails
+       on the schematic.
+       ``miss:fe_core_crossings``
    * - R10
      - CI time is tight. 14 PRBS runs of about 3 core-minutes each (1.3 ms
        per Newton iteration for 200 PSP devices) plus DRC, LVS and extraction
@@ -477,9 +478,10 @@ own runs (97.7 fF at fast); the others were not run again in their old form.
        and abs(C_M) at code 15 fell to 54 fF with C_int,eff at 6.4 fF.
      - medium
      - The replica vb of F4 puts the pair back at 0.34 V and the cascode at
-       0.21 V there. The crossing's rows are still to be run.
+       0.21 V there. On the schematic, C_int,eff and abs(C_M) at code 15
+       still miss their rows at that crossing.
      - crossings study.
-       ``plan:study:crossings``
+       ``miss:fe_core_crossings``
    * - F6
      - C_int,eff at fast, code 15, had 4 % of margin to the 5 fF row before
        extraction.

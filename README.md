@@ -66,4 +66,4 @@ A primitive is drawn by `firn::CELL name value ...`, and `make` builds its defau
 
 ## Status
 
-Nine primitives are drawn: the inverter, the reset switch, the guard ring, lv_device, mirror, lv_pair, cap_divider, mim_cap and rppd_pair (doc/primitives.md gives their ports, parameters and measured figures). The fe_core schematic is written and meets the C_int,eff, loop_gain, c_m_low, c_m_high and recovery rows, and 30 dB of settling at the 4 ns default clamp_delay, on the schematic at every locked corner (doc/fe_core.md); its layout is not drawn. Everything else of the specification, and every sizing rule the report shows missed, is on signoff/pending.
+Nine primitives are drawn: the inverter, the reset switch, the guard ring, lv_device, mirror, lv_pair, cap_divider, mim_cap and rppd_pair (doc/primitives.md gives their ports, parameters and measured figures). The fe_core schematic is written and meets the C_int,eff, loop_gain, c_m_low, c_m_high and recovery rows, and 30 dB of settling at the 4 ns default clamp_delay, on the schematic at every locked corner (doc/fe_core.md), though several of these rows fail at the crossings (miss:fe_core_crossings); its layout is not drawn. Everything else of the specification, and every sizing rule the report shows missed, is on signoff/pending.

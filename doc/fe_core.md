@@ -55,13 +55,13 @@ The plan's loop rules hold on the schematic at every locked corner: abs(C_M) at 
 | slow | 3.16 | 33.6 | 0.624 | 6.1 | 105.3 | 0.758 | 0.609 | 324 |
 | fast | 3.87 | 51.9 | 0.576 | 11.9 | 118.2 | 0.045 | 0.232 | 539 |
 
-Each figure's worst code is 15, except recovery at typical (code 7) and slow (code 2) and c_m_lowest_ff, which is code 1 by definition. The cint, settle and recovery decks shunt every node with 1 TOhm, as the small-signal benches do: a gain-code unit whose switch is off floats but for junction leakage, and without the shunts the operating point at typical and fast failed gmin and source stepping and came only from ngspice's transient fallback (the figures moved by less than 0.1 dB and 0.002 mV when the shunts came in). The binding rows hold on the schematic at every locked corner (c_int_eff at most 5 fF, loop_gain at most 0.8, c_m_low at most 20 fF, c_m_high at least 100 fF, recovery at most 2 mV), and so do the pedestal row (at most 30 mV) and the tia_settling row (at least 30 dB). They stay on signoff/pending until the layout is extracted. The supply is one core's current from vdd with rst high, its 10 uA ibias included. The hand sizing puts the TIA inverter at 94, 41 and 200 uA at typical, slow and fast (sizing/report.md, Front end per corner), inside its 0.35 mA budget.
+Each figure's worst code is 15, except recovery at typical (code 7) and slow (code 2) and c_m_lowest_ff, which is code 1 by definition. The cint, settle and recovery decks shunt every node with 1 TOhm, as the small-signal benches do: a gain-code unit whose switch is off floats but for junction leakage, and without the shunts the operating point at typical and fast failed gmin and source stepping and came only from ngspice's transient fallback (the figures moved by less than 0.1 dB and 0.002 mV when the shunts came in). The binding rows hold on the schematic at every locked corner (c_int_eff at most 5 fF, loop_gain at most 0.8, c_m_low at most 20 fF, c_m_high at least 100 fF, recovery at most 2 mV), and so do the pedestal row (at most 30 mV) and the tia_settling row (at least 30 dB). Several of them fail on the schematic at the crossings of the specification's ranges, which the locked corners leave out: recovery, loop_gain, c_m_low, c_int_eff, c_m_high and tia_settling each at one or more of them (miss:fe_core_crossings). They stay on signoff/pending until the layout is extracted. The supply is one core's current from vdd with rst high, its 10 uA ibias included. The hand sizing puts the TIA inverter at 94, 41 and 200 uA at typical, slow and fast (sizing/report.md, Front end per corner), inside its 0.35 mA budget.
 
 The small-signal benches, cm and loop, are command benches. benches/small_signal.tcl copies the netlist that signoff gives them and puts a 1 GH inductor across the channel of every switch whose gate is on rst, rst_b, restore or clamp (each device is kept, so its capacitances stay), which holds the reset-time bias at DC while the switch is open at the analysis frequencies. A switch it cannot classify stops the bench with the device's name. For loop it also splits `nc` at the C1 terminal of the divider. Raising the inductance ten times moves each figure by less than 1 % (tests/test_cm_loop.py).
 
 - cm drives `in` through 1 nF at 25 MHz at codes 0 to 15 and writes each code's input capacitance, A0, A1 and abs(C_M), with the parts of C2, to cm_codes.txt in its run folder.
 - loop injects by Tian's method at the split from 1 kHz to 20 GHz, 50 points a decade, at codes 1 to 15. With the flat VGA, |T| at code 15 is nearly flat up to the TIA's pole, and its largest value lies at 166 and 240 MHz at typical and fast and in the flat part at slow.
-- recovery places a 5,000-electron bit then a dark bit, against two dark bits, at every code. recovery_mv is the largest distance at `tia` 2 ns after reset opens (the row's own time, not clamp_delay), and pedestal_mv is the step at `tia` when reset opens in the dark.
+- recovery places a 5,000-electron bit then a dark bit, against two dark bits, at every code. recovery_mv is the largest distance at `tia` 2 ns after reset opens (the row's own time, not clamp_delay), and pedestal_mv is the step at `tia` when reset opens in the dark. The recovery row and the front end's sg13_lv ratings are claimed for a bit of up to these 5,000 electrons. A far larger one, such as a short optical link sends, pulls `in` below vss, puts more than the 1.5 V of the lv_terminal_voltage row across the reset switch, and fails the recovery row at slow.
 - settle places 200 electrons just after rst falls, in a lit core against a dark one, and reads the largest part still missing at `nc` at any time from the first sample to the second, with its sign (review findings M1 and M2).
 
 Hand checks at typical (tests/test_cm_loop.py, tests/test_recovery.py, run by `make test`):
