@@ -55,7 +55,7 @@ The plan's loop rules hold on the schematic at every locked corner: abs(C_M) at 
 | slow | 3.16 | 33.6 | 0.624 | 6.1 | 105.3 | 0.758 | 0.609 | 324 |
 | fast | 3.87 | 51.9 | 0.576 | 11.9 | 118.2 | 0.045 | 0.232 | 539 |
 
-Each figure's worst code is 15, except recovery at typical (code 7) and slow (code 2) and c_m_lowest_ff, which is code 1 by definition. The cint, settle and recovery decks shunt every node with 1 TOhm, as the small-signal benches do: a gain-code unit whose switch is off floats but for junction leakage, and without the shunts the operating point at typical and fast failed gmin and source stepping and came only from ngspice's transient fallback (the figures moved by less than 0.1 dB and 0.002 mV when the shunts came in). The binding rows hold on the schematic at every locked corner (c_int_eff at most 5 fF, loop_gain at most 0.8, c_m_low at most 20 fF, c_m_high at least 100 fF, recovery at most 2 mV), and so do the pedestal row (at most 30 mV) and the tia_settling row (at least 30 dB). Several of them fail on the schematic at the crossings of the specification's ranges, which the locked corners leave out: recovery, loop_gain, c_m_low, c_int_eff, c_m_high and tia_settling each at one or more of them (miss:fe_core_crossings). They stay on signoff/pending until the layout is extracted. The supply is one core's current from vdd with rst high, its 10 uA ibias included. The hand sizing puts the TIA inverter at 94, 41 and 200 uA at typical, slow and fast (sizing/report.md, Front end per corner), inside its 0.35 mA budget.
+Each figure's worst code is 15, except recovery at typical (code 7) and slow (code 2) and c_m_lowest_ff, which is code 1 by definition. The cint, settle and recovery decks shunt every node with 1 TOhm, as the small-signal benches do: a gain-code unit whose switch is off floats but for junction leakage, and without the shunts the operating point at typical and fast failed gmin and source stepping and came only from ngspice's transient fallback (the figures moved by less than 0.1 dB and 0.002 mV when the shunts came in). The binding rows hold on the schematic at every locked corner (c_int_eff at most 5 fF, loop_gain at most 0.8, c_m_low at most 20 fF, c_m_high at least 100 fF, recovery at most 2 mV), and so do the pedestal row (at most 30 mV) and the tia_settling row (at least 30 dB). Several of them fail on the schematic at the crossings of the specification's ranges, which the locked corners leave out: recovery, loop_gain, c_m_low, c_int_eff, c_m_high and tia_settling each at one or more of them (miss:fe_core_crossings). The binding rows stay on signoff/pending until the layout is extracted. The supply is one core's current from vdd with rst high, its 10 uA ibias included. The hand sizing puts the TIA inverter at 94, 41 and 200 uA at typical, slow and fast (sizing/report.md, Front end per corner), inside its 0.35 mA budget.
 
 The small-signal benches, cm and loop, are command benches. benches/small_signal.tcl copies the netlist that signoff gives them and puts a 1 GH inductor across the channel of every switch whose gate is on rst, rst_b, restore or clamp (each device is kept, so its capacitances stay), which holds the reset-time bias at DC while the switch is open at the analysis frequencies. A switch it cannot classify stops the bench with the device's name. For loop it also splits `nc` at the C1 terminal of the divider. Raising the inductance ten times moves each figure by less than 1 % (tests/test_cm_loop.py).
 
