@@ -91,8 +91,8 @@ the divider shunt ``C_sh = C1 (C1 + C2) / (2 C1 + C2)``.
        locked corner on the schematic, through signoff's loop_gain, c_m_low
        and c_m_high rows (doc/fe_core.md), the loop against
        C_eq abs(A0) A1 / C_total at typical in tests/test_cm_loop.py, and the
-       window in the hand sizing report. At the crossings, loop_gain and
-       c_m_low fail on the schematic.
+       window in the hand sizing report. At the crossings, loop_gain,
+       c_m_low and c_m_high fail on the schematic.
        ``miss:fe_core_crossings``
    * - R4
      - A nominal one overdrives ``nc`` and the post-amplifier. The swing at

@@ -61,7 +61,7 @@ The small-signal benches, cm and loop, are command benches. benches/small_signal
 
 - cm drives `in` through 1 nF at 25 MHz at codes 0 to 15 and writes each code's input capacitance, A0, A1 and abs(C_M), with the parts of C2, to cm_codes.txt in its run folder.
 - loop injects by Tian's method at the split from 1 kHz to 20 GHz, 50 points a decade, at codes 1 to 15. With the flat VGA, |T| at code 15 is nearly flat up to the TIA's pole, and its largest value lies at 166 and 240 MHz at typical and fast and in the flat part at slow.
-- recovery places a 5,000-electron bit then a dark bit, against two dark bits, at every code. recovery_mv is the largest distance at `tia` 2 ns after reset opens (the row's own time, not clamp_delay), and pedestal_mv is the step at `tia` when reset opens in the dark. The recovery row and the front end's sg13_lv ratings are claimed for a bit of up to these 5,000 electrons. A far larger one, such as a short optical link sends, pulls `in` below vss, puts more than the 1.5 V of the lv_terminal_voltage row across the reset switch, and fails the recovery row at slow.
+- recovery places a 5,000-electron bit then a dark bit, against two dark bits, at every code. recovery_mv is the largest distance at `tia` 2 ns after reset opens (the row's own time, not clamp_delay), and pedestal_mv is the step at `tia` when reset opens in the dark. The recovery row is measured, and the front end's sg13_lv ratings are claimed, for a bit of up to these 5,000 electrons; no bench here reads terminal voltages yet (plan:bench:prbs). A far larger one, such as a short optical link sends, pulls `in` below vss, puts more than the 1.5 V of the lv_terminal_voltage row across the reset switch, and fails the recovery row at slow (runs outside CI whose figures are not kept in the project).
 - settle places 200 electrons just after rst falls, in a lit core against a dark one, and reads the largest part still missing at `nc` at any time from the first sample to the second, with its sign (review findings M1 and M2).
 
 Hand checks at typical (tests/test_cm_loop.py, tests/test_recovery.py, run by `make test`):
